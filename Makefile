@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# Makefile  builds netlists, runs the modulator and the tests
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_TT    := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
+
+CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SEQUENCER_PORTS := CLK EN GCLK PD PD_B RST RST_B DVALID
+
+.PHONY: all cells rtl demo test check-scripts signoff clean
+.DELETE_ON_ERROR:
+
+all: cells rtl
+
+# ---------------------------------------------------------------- leaf cells
+cells: $(CELLS:%=build/cells/%.spice)
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder.
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/cells --tcl 'set undo_type memory' $<
+	@test -s $@
+
+# ---------------------------------------------------------------- sequencer
+rtl: build/rtl/sequencer.spice
+
+build/rtl/sequencer.json: rtl/sequencer.sv
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "\
+	  read_liberty -lib $(HD_TT); \
+	  read_slang $< --top sequencer; \
+	  hierarchy -check -top sequencer; \
+	  synth -top sequencer -flatten; \
+	  dfflibmap -liberty $(HD_TT); \
+	  abc -liberty $(HD_TT) -dont_use *lpflow* -dont_use *probe*; \
+	  opt_clean; \
+	  insbuf -buf sky130_fd_sc_hd__buf_2 A X; \
+	  opt_clean; \
+	  check -assert; \
+	  write_verilog -noattr build/rtl/sequencer.v; \
+	  write_json $@"
+
+build/rtl/sequencer.spice: build/rtl/sequencer.json scripts/netlist_spice.tcl
+	tclsh scripts/netlist_spice.tcl -json $< -cells $(HD_SPICE) -top sequencer \
+	  -ports "$(SEQUENCER_PORTS)" -out $@
+
+# ---------------------------------------------------------------- main job
+# The whole modulator converting a sine at the typical corner.
+demo: all
+	signoff sim signoff/onasigma.toml convert_sine --corner tt
+
+# ---------------------------------------------------------------- tests
+test: all check-scripts signoff
+
+check-scripts:
+	tclsh tests/run.tcl
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build/cells build/rtl build/signoff

@@ -1,0 +1,111 @@
+* ----------------------------------------------------------------------------
+* int1.spice  first integrator with trim DAC and OTA1
+* ----------------------------------------------------------------------------
+* MIM top plates (first node) face the summing nodes, bottom plates the driven nodes.
+
+* ---------------------------------------------------------------- network
+.subckt int1_network VDDA VSSA VDDD VSSD INP INN VREFP VREFN VCMI
++ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SUMP SUMN V1P V1N
+
+* P path: sampling switches
+XinP   INP BOTP P1D P1DB VDDA VSSA tgate_large
+XrefpP BOTP VREFP DAC1 DAC1B VDDA VSSA tgate_large
+XrefnP BOTP VREFN DAC0 DAC0B VDDA VSSA tgate_large
+XcmP   TOPP VCMI P1 P1B VDDA VSSA tgate_large
+XsumP  TOPP SUMP P2 P2B VDDA VSSA tgate_large
+
+* P path: Cs1, 4 units of 250 fF
+XCsP_01 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCsP_02 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCsP_03 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCsP_04 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+
+* P path: Ci1, 20 units of 250 fF
+XCiP_01 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_02 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_03 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_04 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_05 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_06 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_07 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_08 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_09 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_10 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_11 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_12 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_13 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_14 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_15 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_16 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_17 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_18 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_19 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiP_20 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+
+* N path: sampling switches
+XinN   INN BOTN P1D P1DB VDDA VSSA tgate_large
+XrefpN BOTN VREFP DAC0 DAC0B VDDA VSSA tgate_large
+XrefnN BOTN VREFN DAC1 DAC1B VDDA VSSA tgate_large
+XcmN   TOPN VCMI P1 P1B VDDA VSSA tgate_large
+XsumN  TOPN SUMN P2 P2B VDDA VSSA tgate_large
+
+* N path: Cs1, 4 units of 250 fF
+XCsN_01 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCsN_02 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCsN_03 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCsN_04 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+
+* N path: Ci1, 20 units of 250 fF
+XCiN_01 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_02 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_03 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_04 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_05 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_06 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_07 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_08 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_09 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_10 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_11 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_12 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_13 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_14 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_15 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_16 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_17 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_18 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_19 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCiN_20 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+
+* differential reset
+Xrstp SUMP VCMI RST RSTB VDDA VSSA tgate_small
+Xrstn SUMN VCMI RST RSTB VDDA VSSA tgate_small
+Xrsto V1P V1N RST RSTB VDDA VSSA tgate_small
+
+* trim DAC
+Xtrim VDDA VSSA VDDD VSSD VREFP VREFN VCMI TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ P1 P1B P2 P2B P2D SUMP SUMN trimdac
+
+* estimated wire loads, dropped once the core is drawn
+Cwsump SUMP VSSA 50f
+Cwsumn SUMN VSSA 50f
+Cwtopp TOPP VSSA 20f
+Cwtopn TOPN VSSA 20f
+Cwbotp BOTP VSSA 30f
+Cwbotn BOTN VSSA 30f
+Cwv1p  V1P VSSA 50f
+Cwv1n  V1N VSSA 50f
+.ends int1_network
+
+* ---------------------------------------------------------------- integrator
+.subckt int1 VDDA VSSA VDDD VSSD INP INN VREFP VREFN VCMI VCMO VBP VCP VCN VBN
++ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 V1P V1N
+Xnetwork VDDA VSSA VDDD VSSD INP INN VREFP VREFN VCMI
++ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SUMP SUMN V1P V1N int1_network
+
+* p summing node on the inverting input, so V1P rises with INP
+Xota VDDA VSSA SUMN SUMP V1P V1N V1P V1N VBP VCP VCN VBN VCMO P1 P1B P2 P2B RST RSTB ota1
+.ends int1

@@ -1,0 +1,45 @@
+* ----------------------------------------------------------------------------
+* onasigma.spice  second-order delta-sigma modulator, top level
+* ----------------------------------------------------------------------------
+
+.include int1.spice
+.include int2.spice
+.include adder.spice
+.include ../build/rtl/sequencer.spice
+
+.subckt onasigma VDDA VSSA VDDD VSSD VREFP VREFN IBIAS INP INN CLK EN
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT DVALID
+
+* ---------------------------------------------------------------- control
+Xsequencer CLK EN GCLK PD PDB RST RSTB DVALID VDDD VSSD sequencer
+Xbias      VDDA VSSA IBIAS PD PDB VBP VCP VCN VBN VCMI VCMO bias
+Xclkgen    VDDD VSSD GCLK P1 P1B P1D P1DB P2 P2B P2D P2DB clkgen
+
+* ---------------------------------------------------------------- loop filter
+Xint1 VDDA VSSA VDDD VSSD INP INN VREFP VREFN VCMI VCMO VBP VCP VCN VBN
++ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 V1P V1N int1
+Xint2 VDDA VSSA V1P V1N VREFP VREFN VCMI VCMO VBP VCP VCN VBN
++ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB V2P V2N int2
+Xadder VDDA VSSA V1P V1N V2P V2N VCMO P1 P1B P1D P1DB P2D P2DB QP QN adder
+
+* ---------------------------------------------------------------- quantizer
+Xcomparator VDDD VSSD QP QN P2B DECP_B DECN_B comparator
+Xsrlatch    VDDD VSSD DECP_B DECN_B P1 P1B P2D P2DB DVALID DOUT DAC1 DAC1B DAC0 DAC0B srlatch
+
+* ---------------------------------------------------------------- estimated wire loads
+Cwp1   P1   VSSD 40f
+Cwp1b  P1B  VSSD 40f
+Cwp1d  P1D  VSSD 40f
+Cwp1db P1DB VSSD 40f
+Cwp2   P2   VSSD 40f
+Cwp2b  P2B  VSSD 40f
+Cwp2d  P2D  VSSD 40f
+Cwp2db P2DB VSSD 40f
+Cwdac1  DAC1  VSSD 20f
+Cwdac1b DAC1B VSSD 20f
+Cwdac0  DAC0  VSSD 20f
+Cwdac0b DAC0B VSSD 20f
+Cwvcmi VCMI VSSA 30f
+Cwvcmo VCMO VSSA 30f
+.ends onasigma

@@ -1,0 +1,1 @@
+fails {does not exist} scripts/sndr.tcl no_such_file.bits
