@@ -12,10 +12,24 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_PORTS := CLK EN GCLK PD PD_B RST RST_B DVALID
 
-.PHONY: all cells rtl demo test check-scripts signoff clean
+.PHONY: all deps cells rtl demo test check-scripts signoff clean
 .DELETE_ON_ERROR:
 
-all: cells rtl
+PACKAGES := tcl tcllib make patch rsync
+
+all: deps cells rtl
+
+# ---------------------------------------------------------------- packages
+# ngspice, xschem, yosys and signoff come with the machine; the Debian
+# packages below are installed where they are missing.
+deps:
+	@missing=$$(for package in $(PACKAGES); do \
+	  dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
+	if [ -n "$$missing" ]; then \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive \
+	  apt-get install -y -qq --no-install-recommends $$missing; fi
+	@for tool in ngspice xschem yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 
 # ---------------------------------------------------------------- leaf cells
 cells: $(CELLS:%=build/cells/%.spice)
@@ -57,7 +71,7 @@ demo: all
 # ---------------------------------------------------------------- tests
 test: all check-scripts signoff
 
-check-scripts:
+check-scripts: deps
 	tclsh tests/run.tcl
 
 signoff: all

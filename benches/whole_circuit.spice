@@ -5,6 +5,14 @@
 .include ../spice/onasigma.spice
 .include stimulus.spice
 
+* Transient options
+* Gear integration. The kit flip-flops have femtofarad nodes, and at a 5 ns
+* step the trapezoidal rule rings on them and flips a master latch, so the
+* sequencer loses or gains a count (at ff_hot even with chgtol=1e-16 and
+* xmu=0.3). Gear does not ring. A truncation-error factor above the default
+* brings the slips back, so it stays at 7.
+.options klu method=gear
+
 .param period      = 312.5n
 .param clock_delay = 20n
 
@@ -20,8 +28,9 @@ Vbench  vbench 0  {vdd}
 
 * ---------------------------------------------------------------- bias reference
 * The mirror runs from its own copy of VDDA, so IBIAS is a pin current.
-Vbiasref vbiasref 0 {vdd}
-Xibias   ibias vbiasref 0 ibias_source
+Vbiasref vbiasref   0     {vdd}
+Xibias   ibias_meter vbiasref 0 ibias_source
+Vibias   ibias_meter ibias 0
 
 * ---------------------------------------------------------------- clock and enable
 Xclock  clk vbench 0 clock_driver

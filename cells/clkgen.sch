@@ -17,6 +17,9 @@ C {opin.sym} -200 120 0 0 {name=p8 lab=P2}
 C {opin.sym} -200 160 0 0 {name=p9 lab=P2B}
 C {opin.sym} -200 200 0 0 {name=p10 lab=P2D}
 C {opin.sym} -200 240 0 0 {name=p11 lab=P2DB}
+T {Phase order at each CK rise: P2 falls and the comparator decides. P2D falls} 140 -380 0 0 0.25 0.25 {}
+T {next and opens the DAC switches. P1 rises last, and the bit latch then takes} 140 -350 0 0 0.25 0.25 {}
+T {the new bit for DOUT and for the DAC lines of the next P2D.} 140 -320 0 0 0.25 0.25 {}
 T {clock input} 140 -200 0 0 0.3 0.3 {}
 T {----------------------------------------} 140 -175 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MCKBP L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -48,7 +51,7 @@ C {lab_pin.sym} 220 450 0 1 {name=l17 lab=VDDD}
 C {lab_pin.sym} 180 480 0 0 {name=l18 lab=ck_b}
 C {lab_pin.sym} 220 510 0 1 {name=l19 lab=start1_stack}
 C {lab_pin.sym} 220 480 0 1 {name=l20 lab=VDDD}
-T {phase 1 starts only once P2D is low; series pfets doubled} 260 470 0 0 0.2 0.2 {}
+T {phase 1 starts only once P2D is low, stacked pfets at 1 um} 260 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 580 0 0 {name=MNOR1PB L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 550 0 1 {name=l21 lab=start1_stack}
 C {lab_pin.sym} 180 580 0 0 {name=l22 lab=P2D}
@@ -92,7 +95,7 @@ C {lab_pin.sym} 1020 -130 0 1 {name=l49 lab=VDDD}
 C {lab_pin.sym} 980 -100 0 0 {name=l50 lab=start1}
 C {lab_pin.sym} 1020 -70 0 1 {name=l51 lab=slow1}
 C {lab_pin.sym} 1020 -100 0 1 {name=l52 lab=VDDD}
-T {long channels and the cap set about 1 ns at ff_hot, so the gap tracks less with corner than gate delays} 1060 -110 0 0 0.2 0.2 {}
+T {long channels and the cap set most of the gap, 2.7 ns at ff_hot} 1060 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MSLOW1N L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l53 lab=slow1}
 C {lab_pin.sym} 980 0 0 0 {name=l54 lab=start1}
@@ -101,7 +104,7 @@ C {lab_pin.sym} 1020 0 0 1 {name=l56 lab=VSSD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 160 0 0 {name=CDLY1 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 130 0 1 {name=l57 lab=slow1}
 C {lab_pin.sym} 1000 190 0 1 {name=l58 lab=VSSD}
-T {delay capacitor, about 35 fF} 1060 150 0 0 0.2 0.2 {}
+T {delay capacitor, about 24 fF} 1060 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 260 0 0 {name=MSHARP1P L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 230 0 1 {name=l59 lab=VDDD}
 C {lab_pin.sym} 980 260 0 0 {name=l60 lab=slow1}
@@ -128,7 +131,7 @@ C {lab_pin.sym} 1020 750 0 1 {name=l75 lab=VDDD}
 C {lab_pin.sym} 980 780 0 0 {name=l76 lab=sharp1}
 C {lab_pin.sym} 1020 810 0 1 {name=l77 lab=P1B}
 C {lab_pin.sym} 1020 780 0 1 {name=l78 lab=VDDD}
-T {about 150 fF of switch gates and wire} 1060 770 0 0 0.2 0.2 {}
+T {about 120 fF of switch gates and wire} 1060 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 880 0 0 {name=MDRVB1N L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 850 0 1 {name=l79 lab=P1B}
 C {lab_pin.sym} 980 880 0 0 {name=l80 lab=sharp1}
@@ -149,7 +152,7 @@ C {lab_pin.sym} 1420 -130 0 1 {name=l91 lab=VDDD}
 C {lab_pin.sym} 1380 -100 0 0 {name=l92 lab=sharp1}
 C {lab_pin.sym} 1420 -70 0 1 {name=l93 lab=dslow1}
 C {lab_pin.sym} 1420 -100 0 1 {name=l94 lab=VDDD}
-T {second delay: delayed phase lags by about 1 ns} 1460 -110 0 0 0.2 0.2 {}
+T {second delay, the delayed phase lags by 1.3 to 3.4 ns} 1460 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MDSLOW1N L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l95 lab=dslow1}
 C {lab_pin.sym} 1380 0 0 0 {name=l96 lab=sharp1}
@@ -183,7 +186,7 @@ C {lab_pin.sym} 1420 750 0 1 {name=l117 lab=VDDD}
 C {lab_pin.sym} 1380 780 0 0 {name=l118 lab=dsharp1_b}
 C {lab_pin.sym} 1420 810 0 1 {name=l119 lab=P1D}
 C {lab_pin.sym} 1420 780 0 1 {name=l120 lab=VDDD}
-T {about 100 fF of switch gates and wire, plus the feedback NOR} 1460 770 0 0 0.2 0.2 {}
+T {about 60 fF of switch gates and wire, plus the feedback NOR} 1460 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 880 0 0 {name=MDDRV1N L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 850 0 1 {name=l121 lab=P1D}
 C {lab_pin.sym} 1380 880 0 0 {name=l122 lab=dsharp1_b}

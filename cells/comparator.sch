@@ -13,6 +13,8 @@ C {ipin.sym} -200 -40 0 0 {name=p4 lab=INN}
 C {ipin.sym} -200 0 0 0 {name=p5 lab=CLK}
 C {opin.sym} -200 40 0 0 {name=p6 lab=DECP_B}
 C {opin.sym} -200 80 0 0 {name=p7 lab=DECN_B}
+T {CLK is P2B, so the decision is made as P2 falls. The bit latch passes it on} 140 -350 0 0 0.25 0.25 {}
+T {only after P2D has fallen and opened the DAC switches, when P1 rises.} 140 -320 0 0 0.25 0.25 {}
 T {input pair and tail} 140 -200 0 0 0.3 0.3 {}
 T {----------------------------------------} 140 -175 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MTAIL L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -20,7 +22,7 @@ C {lab_pin.sym} 220 -130 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} 180 -100 0 0 {name=l2 lab=CLK}
 C {lab_pin.sym} 220 -70 0 1 {name=l3 lab=VSSD}
 C {lab_pin.sym} 220 -100 0 1 {name=l4 lab=VSSD}
-T {twice the input pair, so the tail adds little to the decision time} 260 -110 0 0 0.2 0.2 {}
+T {wider than each input device, so the tail adds little to the decision time} 260 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MINP L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=drain_p}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=INP}

@@ -27,76 +27,76 @@ C {ipin.sym} -200 520 0 0 {name=p18 lab=RST}
 C {ipin.sym} -200 560 0 0 {name=p19 lab=RSTB}
 T {input pair and tail} 200 -300 0 0 0.3 0.3 {}
 T {------------------------------------------} 200 -280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -160 0 0 {name=M1 L=1 W=15 nf=6 mult=1 ad=2.175 as=2.9 pd=16.74 ps=22.32 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -160 0 0 {name=M1 L=2 W=30 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.0097 nrs=0.0097 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -190 0 0 {name=l1 lab=VDDA}
 C {lab_pin.sym} 180 -160 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 220 -130 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 220 -160 0 0 {name=l4 lab=VDDA}
 T {a quarter of OTA1, 15 uA} 270 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 20 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 20 0 0 {name=M2 L=1 W=12 nf=3 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -10 0 0 {name=l5 lab=TAIL}
 C {lab_pin.sym} 180 20 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 220 50 0 0 {name=l7 lab=FN}
 C {lab_pin.sym} 220 20 0 0 {name=l8 lab=TAIL}
 T {same density and length as OTA1} 270 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 20 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 20 0 0 {name=M3 L=1 W=12 nf=3 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -10 0 0 {name=l9 lab=TAIL}
 C {lab_pin.sym} 880 20 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 920 50 0 0 {name=l11 lab=FP}
 C {lab_pin.sym} 920 20 0 0 {name=l12 lab=TAIL}
 T {folded cascode} 200 200 0 0 0.3 0.3 {}
 T {------------------------------------------} 200 220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 340 0 0 {name=M4 L=1 W=7.5 nf=3 mult=1 ad=1.45 as=1.45 pd=11.16 ps=11.16 nrd=0.0387 nrs=0.0387 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 340 0 0 {name=M4 L=2 W=15 nf=3 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 310 0 0 {name=l13 lab=VDDA}
 C {lab_pin.sym} 180 340 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 220 370 0 0 {name=l15 lab=XP}
 C {lab_pin.sym} 220 340 0 0 {name=l16 lab=VDDA}
 T {7.5 uA per branch} 270 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 520 0 0 {name=M6 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 520 0 0 {name=M6 L=2 W=24 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 490 0 0 {name=l17 lab=XP}
 C {lab_pin.sym} 180 520 0 0 {name=l18 lab=VCP}
 C {lab_pin.sym} 220 550 0 0 {name=l19 lab=OUTP}
 C {lab_pin.sym} 220 520 0 0 {name=l20 lab=VDDA}
 T {same density as OTA1} 270 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M8 L=0.5 W=2.25 nf=1 mult=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nrd=0.1289 nrs=0.1289 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M8 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 670 0 0 {name=l21 lab=OUTP}
 C {lab_pin.sym} 180 700 0 0 {name=l22 lab=VCN}
 C {lab_pin.sym} 220 730 0 0 {name=l23 lab=FP}
 C {lab_pin.sym} 220 700 0 0 {name=l24 lab=VSSA}
 T {same density as OTA1} 270 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 880 0 0 {name=M10 L=1 W=3 nf=3 mult=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 880 0 0 {name=M10 L=2 W=9 nf=3 mult=1 ad=1.74 as=1.74 pd=13.16 ps=13.16 nrd=0.0322 nrs=0.0322 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 850 0 0 {name=l25 lab=FP}
 C {lab_pin.sym} 180 880 0 0 {name=l26 lab=VBN}
 C {lab_pin.sym} 220 910 0 0 {name=l27 lab=VSSA}
 C {lab_pin.sym} 220 880 0 0 {name=l28 lab=VSSA}
-T {half of each 15 uA sink, fixed by VBN} 270 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1060 0 0 {name=M12 L=1 W=3 nf=3 mult=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {a quarter of OTA1, fixed by VBN} 270 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1060 0 0 {name=M12 L=1 W=1.75 nf=1 mult=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 nrd=0.1657 nrs=0.1657 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1030 0 0 {name=l29 lab=FP}
 C {lab_pin.sym} 180 1060 0 0 {name=l30 lab=CTRL}
 C {lab_pin.sym} 220 1090 0 0 {name=l31 lab=VSSA}
 C {lab_pin.sym} 220 1060 0 0 {name=l32 lab=VSSA}
-T {other half on CTRL} 270 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 340 0 0 {name=M5 L=1 W=7.5 nf=3 mult=1 ad=1.45 as=1.45 pd=11.16 ps=11.16 nrd=0.0387 nrs=0.0387 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {a quarter of OTA1, on CTRL} 270 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 340 0 0 {name=M5 L=2 W=15 nf=3 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 310 0 0 {name=l33 lab=VDDA}
 C {lab_pin.sym} 880 340 0 0 {name=l34 lab=VBP}
 C {lab_pin.sym} 920 370 0 0 {name=l35 lab=XN}
 C {lab_pin.sym} 920 340 0 0 {name=l36 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 520 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 520 0 0 {name=M7 L=2 W=24 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 490 0 0 {name=l37 lab=XN}
 C {lab_pin.sym} 880 520 0 0 {name=l38 lab=VCP}
 C {lab_pin.sym} 920 550 0 0 {name=l39 lab=OUTN}
 C {lab_pin.sym} 920 520 0 0 {name=l40 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=M9 L=0.5 W=2.25 nf=1 mult=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nrd=0.1289 nrs=0.1289 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=M9 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 670 0 0 {name=l41 lab=OUTN}
 C {lab_pin.sym} 880 700 0 0 {name=l42 lab=VCN}
 C {lab_pin.sym} 920 730 0 0 {name=l43 lab=FN}
 C {lab_pin.sym} 920 700 0 0 {name=l44 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 900 880 0 0 {name=M11 L=1 W=3 nf=3 mult=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 880 0 0 {name=M11 L=2 W=9 nf=3 mult=1 ad=1.74 as=1.74 pd=13.16 ps=13.16 nrd=0.0322 nrs=0.0322 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 850 0 0 {name=l45 lab=FN}
 C {lab_pin.sym} 880 880 0 0 {name=l46 lab=VBN}
 C {lab_pin.sym} 920 910 0 0 {name=l47 lab=VSSA}
 C {lab_pin.sym} 920 880 0 0 {name=l48 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1060 0 0 {name=M13 L=1 W=3 nf=3 mult=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1060 0 0 {name=M13 L=1 W=1.75 nf=1 mult=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 nrd=0.1657 nrs=0.1657 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1030 0 0 {name=l49 lab=FN}
 C {lab_pin.sym} 880 1060 0 0 {name=l50 lab=CTRL}
 C {lab_pin.sym} 920 1090 0 0 {name=l51 lab=VSSA}
@@ -106,11 +106,11 @@ T {------------------------------------------} 200 1260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1380 0 0 {name=C1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1350 0 0 {name=l53 lab=CSP}
 C {lab_pin.sym} 200 1410 0 0 {name=l54 lab=CCP}
-T {main CMFB capacitor 50 fF, a quarter of OTA1} 270 1370 0 0 0.2 0.2 {}
+T {main CMFB capacitor 47 fF, a quarter of OTA1} 270 1370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1380 0 0 {name=C2 model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 1350 0 0 {name=l55 lab=DSP}
 C {lab_pin.sym} 520 1410 0 0 {name=l56 lab=DCP}
-T {refresh capacitor 12.5 fF} 590 1370 0 0 0.2 0.2 {}
+T {refresh capacitor 11 fF} 590 1370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1560 0 0 {name=M14 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1530 0 0 {name=l57 lab=SENSEP}
 C {lab_pin.sym} 180 1560 0 0 {name=l58 lab=RSTB}

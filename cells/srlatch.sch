@@ -20,6 +20,9 @@ C {opin.sym} -200 240 0 0 {name=p11 lab=DAC1}
 C {opin.sym} -200 280 0 0 {name=p12 lab=DAC1B}
 C {opin.sym} -200 320 0 0 {name=p13 lab=DAC0}
 C {opin.sym} -200 360 0 0 {name=p14 lab=DAC0B}
+T {The comparator sets the SR latch as P2 falls. P2D falls next and turns the DAC} 140 -380 0 0 0.25 0.25 {}
+T {lines off. The hold latch opens when P1 rises, so the new bit reaches DOUT} 140 -350 0 0 0.25 0.25 {}
+T {then and the DAC lines only with the next P2D.} 140 -320 0 0 0.25 0.25 {}
 T {NAND SR latch} 140 -200 0 0 0.3 0.3 {}
 T {----------------------------------------} 140 -175 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MSETPA L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

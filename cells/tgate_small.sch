@@ -12,15 +12,15 @@ C {ipin.sym} -200 -80 0 0 {name=p3 lab=EN}
 C {ipin.sym} -200 -40 0 0 {name=p4 lab=ENB}
 C {iopin.sym} -200 0 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -100 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 0 {name=l1 lab=A}
 C {lab_pin.sym} 80 -100 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 120 -70 0 0 {name=l3 lab=B}
 C {lab_pin.sym} 120 -100 0 0 {name=l4 lab=VSS}
-T {minimum width: top plates, CMFB, adder and trim switches inject little charge} 180 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 60 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {low Vt, since regular devices barely conduct at mid-rail at ss_cold (9 kohm here)} 180 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 60 0 0 {name=M2 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 30 0 0 {name=l5 lab=A}
 C {lab_pin.sym} 80 60 0 0 {name=l6 lab=ENB}
 C {lab_pin.sym} 120 90 0 0 {name=l7 lab=B}
 C {lab_pin.sym} 120 60 0 0 {name=l8 lab=VDD}
-T {twice the nfet to balance injection and conduct near the upper rail} 180 50 0 0 0.2 0.2 {}
+T {twice the nfet to balance injection, small for the 50 fF adder and trim loads} 180 50 0 0 0.2 0.2 {}

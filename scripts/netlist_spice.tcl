@@ -51,7 +51,9 @@ set net_name [dict create 0 VSSD 1 VDDD]
 dict for {name port} [dict get $module ports] {
     set bits [dict get $port bits]
     if {[llength $bits] != 1} { fail "port $name has [llength $bits] bits; only scalar ports are written" }
-    dict set net_name [lindex $bits 0] $name
+    set bit [lindex $bits 0]
+    if {[dict exists $net_name $bit]} { fail "port $name shares its net with [dict get $net_name $bit]" }
+    dict set net_name $bit $name
 }
 set json_ports [lsort [dict keys [dict get $module ports]]]
 if {$json_ports ne [lsort $option(-ports)]} {
@@ -69,6 +71,7 @@ dict for {name net} [dict get $module netnames] {
 }
 proc net {bit} {
     global net_name
+    if {$bit in {x z}} { fail "a cell input is left undriven ($bit)" }
     if {![dict exists $net_name $bit]} { dict set net_name $bit "net$bit" }
     return [dict get $net_name $bit]
 }

@@ -3,8 +3,9 @@
 * ----------------------------------------------------------------------------
 * Capacitors are 50 fF units: Cs2 5, Ci2 10, Cf2 1, so a2 = 1/2 and f2 = 1/10.
 
-.subckt int2 VDDA VSSA V1P V1N VREFP VREFN VCMI VCMO VBP VCP VCN VBN
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB V2P V2N
+* ---------------------------------------------------------------- network
+.subckt int2_network VDDA VSSA V1P V1N VREFP VREFN VCMI
++ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB SUMP SUMN V2P V2N
 
 * P path: Cs2 samples V1P
 XinP   V1P BOTSP P1D P1DB VDDA VSSA tgate_small
@@ -73,12 +74,19 @@ Xrstp SUMP VCMI RST RSTB VDDA VSSA tgate_small
 Xrstn SUMN VCMI RST RSTB VDDA VSSA tgate_small
 Xrsto V2P V2N RST RSTB VDDA VSSA tgate_small
 
-* p summing node on the inverting input, so V2P rises with V1P
-Xota VDDA VSSA SUMN SUMP V2P V2N V2P V2N VBP VCP VCN VBN VCMO P1 P1B P2 P2B RST RSTB ota2
-
 * estimated wire loads
 Cwsump SUMP VSSA 20f
 Cwsumn SUMN VSSA 20f
 Cwv2p  V2P VSSA 30f
 Cwv2n  V2N VSSA 30f
+.ends int2_network
+
+* ---------------------------------------------------------------- integrator
+.subckt int2 VDDA VSSA V1P V1N VREFP VREFN VCMI VCMO VBP VCP VCN VBN
++ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB V2P V2N
+Xnetwork VDDA VSSA V1P V1N VREFP VREFN VCMI
++ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB SUMP SUMN V2P V2N int2_network
+
+* p summing node on the inverting input, so V2P rises with V1P
+Xota VDDA VSSA SUMN SUMP V2P V2N V2P V2N VBP VCP VCN VBN VCMO P1 P1B P2 P2B RST RSTB ota2
 .ends int2

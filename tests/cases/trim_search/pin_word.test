@@ -1,0 +1,18 @@
+# The trim bench's search step prints TRIM[5:0] with the sign in bit 5.
+# +10 mV gives code -14 (see positive_offset), so 32 + 14.
+run positive tests/cases/trim_search/word_probe.tcl 1800 10 0.7 1.4 2.8 5.6 11.2
+equal {$positive(word)}        46
+equal {$positive(search_kept)} 1
+
+# -7.3 mV gives code +10 (see negative_offset), with TRIM[5] clear.
+run negative tests/cases/trim_search/word_probe.tcl 1800 -7.3 0.7 1.4 2.8 5.6 11.2
+equal {$negative(word)} 10
+
+# At 1710 mV full scale the search keeps only TRIM[5] (see fullscale), so
+# the word holds the sign of a zero magnitude.
+run narrow tests/cases/trim_search/word_probe.tcl 1710 0.485 0.7 1.4 2.8 5.6 11.2
+equal {$narrow(word)} 32
+
+fails {each weight must be positive} tests/cases/trim_search/word_probe.tcl 1800 10 0.7 1.4 -2.8 5.6 11.2
+fails {-offset must be a finite}     tests/cases/trim_search/word_probe.tcl 1800 10mV 0.7 1.4 2.8 5.6 11.2
+fails {usage}                        tests/cases/trim_search/word_probe.tcl 1800 10 0.7 1.4 2.8 5.6
