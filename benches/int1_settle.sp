@@ -162,10 +162,13 @@ compose y_step values (-1) 1 (-1) 1 1 (-1) 1 (-1)
 *   final   v1diff at the CK fall of cycle k+1, with the charge held through
 *           the following phase 1
 *   error   100 |sampled - final| / |final - start|
-* settle_error_pct is the worst error over the four steps against the bit
-* (|u - y| of 1.5 and 1.9), which slew. On the steps with the bit the error
-* is a fixed hold offset of some 0.1 mV divided by a small step, and their
-* charge errors report them.
+* Sampling at the middle of the P2 edge would catch the top-plate switch half
+* open, and its charge injection, which phase 1 settles again, would read as
+* a settling error. settle_error_pct is the worst error over the four steps
+* against the bit (|u - y| of 1.5 and 1.9), which slew. The steps with the
+* bit (|u - y| of 0.1 and 0.5) carry a hold shift of about 0.1 mV through
+* phase 1, which is no settling error but reads as 0.3 % of a 0.1 step, so
+* they report their charge error only.
 * The charge error compares Ci1 (final - start) with (u - y) Cs1 VREF, in fC.
 * The slewing time runs from the P2 rise of the cycle to the last time that
 * the OTA1 input differential exceeds 0.2 V, where the input pair carries

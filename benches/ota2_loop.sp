@@ -37,7 +37,8 @@ xref    ibias   vdda    vssa    ibias_source
 xbias   vdda vssa ibias pd pdb vbp vcp vcn vbn vcmi vcmo bias
 
 * ---------------------------------------------------------------- OTA2 and its integrator
-xdut    vdda vssa sumn sump outp outn loadp loadn vbp vcp vcn vbn vcmo
+Vprobe  vdda    vdda_ota 0
+xdut    vdda_ota vssa sumn sump outp outn loadp loadn vbp vcp vcn vbn vcmo
 +       p1 p1b p2 p2b rst rstb ota2
 
 * v1 is held at its common mode, behind the open sampling switches
@@ -54,9 +55,9 @@ xcmp    vddd vssd qp qn p2b decp_b decn_b comparator
 * ---------------------------------------------------------------- held nodes
 * The summing nodes and CTRL only hold charge in phase 2. Each is tied to
 * its settled level through 1e12 H, a short for the operating point and
-* open above a few hertz. The summing nodes rest at VCMI. CTRL is found
-* below by bisection, so that it sits at VBN + output CM - VCMO, as the
-* refreshed CMFB capacitors leave it.
+* open above a few hertz. The summing nodes rest at VCMI. A search below
+* sets CTRL to VBN + output CM - VCMO, where the refreshed CMFB capacitors
+* leave it.
 Lsump   sump    vcmi    1e12
 Lsumn   sumn    vcmi    1e12
 Lctrl   xdut.ctrl ctrl_dc 1e12
@@ -77,11 +78,14 @@ Iinjn   0       loadn   DC 0 AC 0
 
 * ---------------------------------------------------------------- analysis
 .control
-* CTRL by bisection over VBN +-60 mV. An output CM above VCMO + CTRL - VBN
-* means CTRL is too low. Every operating point starts cold (a dc sweep
-* restarts each point too), and the bounds live in the const plot, so that
-* they keep their precision and outlast each op plot. The search stops with
-* the output CM within 0.5 mV of its held level.
+save v(vdda) v(vbn) v(vcmi) v(vcmo) v(ctrl_dc) v(xdut.ctrl) v(xdut.tail) i(vprobe)
+save v(sump) v(sumn) v(outp) v(outn) v(loadp) v(loadn) i(vinjp) i(vinjn)
+
+* CTRL by a bracketed secant search (Illinois) over VBN +-60 mV. An output
+* CM above VCMO + CTRL - VBN means CTRL is too low. Every operating point
+* starts cold (a dc sweep restarts each point too), and the bounds live in
+* the const plot, so that they keep their precision and outlast each op
+* plot. The search stops with the output CM within 0.5 mV of its held level.
 op
 set op_plot = $curplot
 setplot const
@@ -90,19 +94,25 @@ let ctrl_high = {$op_plot}.v(vbn) + 60m
 
 alter Vctrl dc = ctrl_low
 op
-let excess_low = 0.5*(v(outp) + v(outn)) - v(vcmo) - v(ctrl_dc) + v(vbn)
-set excess_low = "$&excess_low"
+let excess = 0.5*(v(outp) + v(outn)) - v(vcmo) - v(ctrl_dc) + v(vbn)
+set excess = "$&excess"
+setplot const
+let excess_low = $excess
 alter Vctrl dc = ctrl_high
 op
-let excess_high = 0.5*(v(outp) + v(outn)) - v(vcmo) - v(ctrl_dc) + v(vbn)
-if ($excess_low < 0) | (excess_high > 0)
+let excess = 0.5*(v(outp) + v(outn)) - v(vcmo) - v(ctrl_dc) + v(vbn)
+set excess = "$&excess"
+setplot const
+let excess_high = $excess
+if (excess_low < 0) | (excess_high > 0)
   echo "error: CTRL balance lies outside VBN +-60 mV"
   quit 1
 end
 
-repeat 20
+set side = 0
+repeat 24
   setplot const
-  let ctrl_mid = 0.5*(ctrl_low + ctrl_high)
+  let ctrl_mid = (ctrl_low*excess_high - ctrl_high*excess_low)/(excess_high - excess_low)
   alter Vctrl dc = ctrl_mid
   op
   let excess = 0.5*(v(outp) + v(outn)) - v(vcmo) - v(ctrl_dc) + v(vbn)
@@ -113,8 +123,18 @@ repeat 20
   setplot const
   if $excess > 0
     let ctrl_low = ctrl_mid
+    let excess_low = $excess
+    if $side = 1
+      let excess_high = excess_high/2
+    end
+    set side = 1
   else
     let ctrl_high = ctrl_mid
+    let excess_high = $excess
+    if $side = -1
+      let excess_low = excess_low/2
+    end
+    set side = -1
   end
 end
 alter Vctrl dc = ctrl_mid
@@ -131,8 +151,8 @@ end
 let tail_v      = v(vdda) - v(xdut.tail)
 let input_cm_v  = 0.5*(v(sump) + v(sumn))
 let output_cm_v = 0.5*(v(outp) + v(outn))
-let supply_ua   = -i(vdda)*1e6
-print tail_v input_cm_v output_cm_v supply_ua
+let ota_supply_ua = i(vprobe)*1e6
+print tail_v input_cm_v output_cm_v ota_supply_ua
 
 * differential, voltage then current injection
 * alter takes one parameter a line

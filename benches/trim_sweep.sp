@@ -9,12 +9,14 @@
 .include trim_fixture.spice
 
 * ---------------------------------------------------------------- timing
-* A segment is a 2-cycle reset, one cycle to settle and 32 measured cycles.
+* A segment is a 2-cycle reset, one cycle to settle and 16 measured cycles.
+* The plan's 32 cycles a code would cost 70 minutes at ss_cold, so 16 are
+* measured; the drift is still 16 bit cycles with 8 of each DAC bit.
 * The first reset lasts 8 cycles more, for the bias and CMFB to settle, and
 * KLU runs this circuit about a third faster than the default solver.
 .param period      = 312.5n
 .param clock_delay = 50n
-.param segment     = {36*period}
+.param segment     = {20*period}
 .param start       = {clock_delay + 8*period}
 .option klu
 
@@ -35,15 +37,15 @@ Xfixture reset_source trim_source0 trim_source1 trim_source2 trim_source3 trim_s
 + trim_source5 v1p v1n trim_fixture
 
 * ---------------------------------------------------------------- measurement
-* Vos = delta(v1) Ci1 / (32 Cs1), with v1 taken 15 ns before the end of
+* Vos = delta(v1) Ci1 / (16 Cs1), with v1 taken 15 ns before the end of
 * phase 1. A failed measure keeps its sentinel and is counted.
 .control
 save v(v1p) v(v1n)
-tran 2n 722.6u
+tran 2n 402.6u
 let v1diff = v(v1p) - v(v1n)
 
 let period    = 312.5n
-let segment   = 36*period
+let segment   = 20*period
 let first     = 50n + 8*period + 3*period + period/2 - 15n
 let offsets   = vector(64)*0
 let failures  = 0
@@ -51,7 +53,7 @@ let failures  = 0
 let index = 0
 while index lt 64
   let t_start = first + index*segment
-  let t_end   = t_start + 32*period
+  let t_end   = t_start + 16*period
   let level_start = 1e3
   let level_end   = 1e3
   meas tran level_start find v1diff at=$&t_start > /dev/null
@@ -59,7 +61,18 @@ while index lt 64
   if (level_start gt 10) | (level_end gt 10)
     let failures = failures + 1
   end
-  let offsets[index] = (level_end - level_start)*5/32*1000
+  let offsets[index] = (level_end - level_start)*5/16*1000
+  let index = index + 1
+end
+
+* TRIM[5], TRIM[4:0] and the offset of each segment, for the datasheet
+echo "sign magnitude offset_mv" > trim_offsets.txt
+let index = 0
+while index lt 64
+  let sign      = (index gt 31) ? 1 : 0
+  let magnitude = index - 32*sign
+  let value     = offsets[index]
+  echo "$&sign $&magnitude $&value" >> trim_offsets.txt
   let index = index + 1
 end
 

@@ -80,12 +80,27 @@ C {lab_pin.sym} 920 750 0 0 {name=l37 lab=VCP}
 C {lab_pin.sym} 880 780 0 0 {name=l38 lab=VCN}
 C {lab_pin.sym} 920 810 0 0 {name=l39 lab=XS2}
 C {lab_pin.sym} 920 780 0 0 {name=l40 lab=VSSA}
+T {cascode of the 1.25 uA sink} 970 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 960 0 0 {name=M11 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 930 0 0 {name=l41 lab=XS2}
 C {lab_pin.sym} 880 960 0 0 {name=l42 lab=VBN}
 C {lab_pin.sym} 920 990 0 0 {name=l43 lab=VSSA}
 C {lab_pin.sym} 920 960 0 0 {name=l44 lab=VSSA}
 T {quarter of the reference, 1.25 uA} 970 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1140 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1110 0 0 {name=l201 lab=VDDA}
+C {lab_pin.sym} 880 1140 0 0 {name=l202 lab=PDB}
+C {lab_pin.sym} 920 1170 0 0 {name=l203 lab=XSU}
+C {lab_pin.sym} 920 1140 0 0 {name=l204 lab=VSSA}
+T {opens the start-up path in power-down, when the pin floats high} 970 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1320 0 0 {name=M23 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1290 0 0 {name=l205 lab=XSU}
+C {lab_pin.sym} 880 1320 0 0 {name=l206 lab=IBIAS}
+C {lab_pin.sym} 920 1350 0 0 {name=l207 lab=VCN}
+C {lab_pin.sym} 920 1320 0 0 {name=l208 lab=VSSA}
+T {start-up: while no current flows the pin stands near VDDA and this} 970 1310 0 0 0.2 0.2 {}
+T {follower lifts VCN, which turns on every branch. Running, the pin} 970 1330 0 0 0.2 0.2 {}
+T {sits 0.4 V below VCN and the follower is off.} 970 1350 0 0 0.2 0.2 {}
 T {VCN} 1600 -300 0 0 0.3 0.3 {}
 T {------------------------------------------} 1600 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -160 0 0 {name=M12 L=2 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -99,6 +114,7 @@ C {lab_pin.sym} 1620 -10 0 0 {name=l49 lab=XS3}
 C {lab_pin.sym} 1580 20 0 0 {name=l50 lab=VCP}
 C {lab_pin.sym} 1620 50 0 0 {name=l51 lab=VCN}
 C {lab_pin.sym} 1620 20 0 0 {name=l52 lab=VDDA}
+T {cascode at the OTA cascode density} 1670 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=M14 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l53 lab=VCN}
 C {lab_pin.sym} 1580 200 0 0 {name=l54 lab=VCN}
@@ -117,7 +133,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2300 20 0 0 {name=R1 L=60 model=res_high_p
 C {lab_pin.sym} 2300 -10 0 0 {name=l61 lab=RTOP}
 C {lab_pin.sym} 2300 50 0 0 {name=l62 lab=RA}
 C {lab_pin.sym} 2280 20 0 0 {name=l63 lab=VSSA}
-T {six equal segments, 400 kohm in all, 4.5 uA} 2370 10 0 0 0.2 0.2 {}
+T {six equal segments, 370 kohm in all, 4.9 uA at tt} 2370 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2300 160 0 0 {name=R2 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 130 0 0 {name=l64 lab=RA}
 C {lab_pin.sym} 2300 190 0 0 {name=l65 lab=RB}
@@ -184,4 +200,4 @@ C {lab_pin.sym} 1620 1560 0 0 {name=l105 lab=VCMO}
 C {lab_pin.sym} 1580 1590 0 0 {name=l106 lab=PD}
 C {lab_pin.sym} 1620 1620 0 0 {name=l107 lab=VSSA}
 C {lab_pin.sym} 1620 1590 0 0 {name=l108 lab=VSSA}
-T {clamps hold every line at its off rail in power-down} 1970 730 0 0 0.2 0.2 {}
+T {clamps hold every line at its off rail in power-down, minimum size} 1970 730 0 0 0.2 0.2 {}

@@ -87,9 +87,9 @@ Xrsto V1P V1N RST RSTB VDDA VSSA tgate_small
 Xtrim VDDA VSSA VDDD VSSD VREFP VREFN VCMI TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + P1 P1B P2 P2B P2D SUMP SUMN trimdac
 
-* Fixed load across the outputs, 0.75 pF or 1.5 pF a side differentially.
-* It lowers the share of the reference step that reaches the summing nodes,
-* which keeps them above -0.1 V at the worst step at ff_hot.
+* Fixed load of 0.75 pF across the outputs, 1.5 pF a side to a differential
+* step. It lowers the share of the reference step that reaches the summing
+* nodes and holds them above -0.1 V at the worst step at ff_hot.
 XCfix_1 V1P V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 XCfix_2 V1P V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 XCfix_3 V1P V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
