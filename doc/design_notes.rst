@@ -36,6 +36,49 @@ while phase 1 is high, which begins after the delayed phase 2 has fallen, and
 the DAC lines are gated by the delayed phase 2. bit_hold_ns is then 0.27 ns,
 0.38 ns and 0.22 ns.
 
+1.3 Bias that did not start
+---------------------------
+
+The wake bench at tt found the OTA1 tail at 0.12 uA when DVALID rose, 6.6 us
+after EN, and the bias came up only after about 20 us. The cascode lines are
+self-biased: VCN needs current from a PMOS whose gate is VCP, and VCP needs
+current from an NMOS whose gate is VCN, so with both lines released from
+their power-down clamps no branch conducts. The long diode from VBN to VCN
+lifted VCN only to 0.41 V against a long NMOS diode. A source follower from
+VDDA now lifts VCN while the IBIAS pin stands high with no current flowing,
+and a series switch on PDB opens it in power-down, where the pin floats high.
+Running, the pin sits about 0.4 V below VCN and the follower is off. The
+reference current reaches 5.0 uA within 2 us of the release at tt, ss_cold
+and ff_hot (a private start-up deck of the bias cell alone).
+
+1.4 OTA1 loop, gain and common mode
+-----------------------------------
+
+The first cut of OTA1 had 42 dB of DC gain, because its current sources sat at
+the edge of triode with 0.21 V across them. A lower VCP and longer devices
+give 65.6 dB to 67.4 dB over the corners. The CMFB did not settle during the
+reset because the control devices put 560 fF on the control node against
+380 fF of CMFB capacitance. Each 60 uA sink is now split into 45 uA on VBN
+and 15 uA on the control node, which carries about 95 fF.
+
+1.5 Summing-node dip
+--------------------
+
+At the worst step 64 % of the reference step reached the summing node, which
+fell to about -0.5 V. A fixed load of 0.75 pF across the OTA1 outputs lowers
+the share, and the lowest summing-node voltage is -0.046 V at ff_hot. The
+charge error of that step was -10 fC at ff_hot, because the PMOS cascodes
+reached triode at the top of the swing. Wider cascodes bring it to -7.7 fC.
+
+1.6 Reference leakage in power-down
+-----------------------------------
+
+The low-Vt transmission gates of 1.1 leak about 45 nA from VREFP to VREFN
+through the open DAC switches in power-down at tt, which raises the
+power-down current from 36 nA to 80 nA against the 0.2 uA limit. The DAC
+switches carry only the rails and could return to regular-Vt devices in a
+cell of their own.
+
 2 Simulation
 ============
 
@@ -43,7 +86,7 @@ the DAC lines are gated by the delayed phase 2. bit_hold_ns is then 0.27 ns,
 -------------------------------------------
 
 A transistor-level run of the synthesised sequencer gave DVALID 8.97 us
-after EN against 6.6 us in Icarus, because the count sometimes repeated or
+after EN against about 21 cycles in Icarus, because the count sometimes repeated or
 skipped. The circuit counts correctly at a 0.1 ns step. At 5 ns the kit
 flip-flops' femtofarad internal nodes had no step control under the default
 charge tolerance, and trapezoidal ringing on them flipped a master latch
@@ -71,3 +114,32 @@ so the bench runs at ``reltol=1e-4``. A check that the decision follows phase
 2's complement through mid-rail also failed on 200 mV inputs, because the
 comparator fires before that line reaches mid-rail, so the order is now
 checked against the clock edge.
+
+2.4 Loop-gain bench
+-------------------
+
+The first OTA1 loop bench read 0 dB at 100 Hz and a unity-gain frequency of
+10 Hz. ngspice's ``alter`` takes only the first parameter of a line, so the
+injection on the N side stayed in phase and the differential run was a
+common-mode run. Each ``alter`` line now sets one parameter. The operating
+point figures were also lost, because the ac plots replace the op vectors,
+so they are printed right after ``op``.
+
+2.5 First-integrator settling
+-----------------------------
+
+int1_settle samples v1 as phase 2 begins to fall (90 % of VDD), not at its
+50 % crossing. At 50 % the top-plate switch is half open, and its charge
+injection would count as settling error (0.175 % at ff_hot). The figure is
+the worst over the steps against the bit, where |u - y| is 1.5 or 1.9. The
+steps with the bit are 36 mV, and a shift of about 0.1 mV that moves with the
+time step reads 0.28 % of them, so their charge error is printed instead.
+
+2.6 Trim sweep length
+---------------------
+
+trim_sweep with 32 measured cycles a code, 2312 cycles in all, ran for over
+70 minutes at ss_cold. The bench now measures 16 cycles a code, still an even
+count with eight of each DAC bit. That halves the run, but at ss_cold it
+still did not finish within its 60-minute limit in the signoff run of
+2026-12-22, so the trim rows stand in signoff/pending there.

@@ -30,7 +30,7 @@ otherwise.
      - A single trim coupling capacitor steered by the sign bit carried the 45 mV between the summing nodes and VCMI to one side, so the step across zero broke the step and monotonic rows.
      - Serious
      - One divider and coupling capacitor per side, both switched onto their summing nodes every cycle. The sign bit only chooses which divider steps.
-     - trim_sweep prints the steps from -1 to 0 and from 0 to +1: @@R2@@
+     - trim_sweep prints the steps from -1 to 0 and from 0 to +1: 0.72 mV and 0.72 mV at tt, 0.71 mV and 0.69 mV at ff_hot (``signoff run``); the ss_cold run did not finish within its 60-minute limit.
    * - R3
      - OTA1 at 60 uA could not slew the worst step (bit against 0.9 of full scale) and settle to 0.1 % within phase 2 at ss_cold.
      - Serious
@@ -50,7 +50,7 @@ otherwise.
      - The IBIAS pin was clamped in power-down, so the 5 uA reference kept flowing.
      - Serious
      - A series switch opens IBIAS in power-down. A start-up follower, itself opened in power-down, lifts VCN while the pin stands high.
-     - power prints the current of every pin in power-down with the reference left on: @@R6@@
+     - power prints the current of every pin in power-down with the reference left on: 2.7 nA on VDDA, 28.6 nA on VDDD, 48.5 nA on VREFP and 0.002 nA into IBIAS at tt, 80 nA in all (``signoff run``).
    * - R7
      - Sweeping all 63 codes for each trim_search point would take about 15,000 s of CPU.
      - Serious
@@ -65,9 +65,17 @@ otherwise.
      - The new bit could reach the DAC switches while the delayed phase 2 still held them on, so a Cs1 top plate floated below ground and Ci1 lost charge whenever the bit changed.
      - Serious
      - A hold latch in srlatch takes the bit only while phase 1 is high, which starts after the delayed phase 2 has fallen, and the DAC lines are gated by the delayed phase 2. The order is stated in clkgen, comparator and srlatch.
-     - bit_timing prints bit_hold_ns, the time from the fall of the delayed phase 2 to the first change of a DAC line: @@S1@@ Without the hold latch it was -1.35 ns at tt.
+     - bit_timing prints bit_hold_ns, the time from the fall of the delayed phase 2 to the first change of a DAC line: 0.34 ns, 0.45 ns and 0.29 ns at tt, ss_cold and ff_hot (``signoff run``), a project row with a limit above 0. Without the hold latch it was -1.35 ns at tt.
 
 2 Status
 ========
 
-@@STATUS@@
+Every finding has its fix in the schematic, and every run named above is a
+bench of signoff/onasigma.toml that CI runs at each corner of its rows. The
+runs of R1, R3, R4, R5, R6 and S1 meet their rows on the schematic. The
+agreement run of R1 waits for the loop model, and the bias row of the wake
+bench is missed at ff_hot (2.23 % against 2 %), as signoff/pending records.
+The crossing runs at the input common-mode extremes of R2 and R4 have not
+been run yet. The CPU budget of R7 is missed: a whole-circuit run costs about
+2.7 s of CPU per cycle and a first-integrator run about 1 s, and both stand
+in signoff/pending as the project's own rows.

@@ -30,7 +30,47 @@ INN --1k--+         |  +------------+ v1 |       |  |   +------------+ v2
  IBIAS -> bias -> ota1, ota2, VCMI, VCMO
 ```
 
-@@RESULTS@@
+## 2 Results
+
+The table gives the schematic figures of the run `signoff run signoff/onasigma.toml`
+made on 2026-12-22 on a clean clone of this design, before layout. Every figure
+is a schematic figure (estimated wire loads, no extraction). The trim sweep at ss_cold did not finish within its
+60-minute limit, so its rows stand in signoff/pending. Rows that depend on
+the loop model or the sequencer's flow are not measured yet and stand in
+signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Enable to data-valid (wake) | at most 10 us | 6.60 us | 6.60 us | 6.60 us |
+| OTA1 common mode at data-valid | at most 20 mV | 2.4 mV | 1.9 mV | 2.1 mV |
+| OTA2 common mode at data-valid | at most 20 mV | 4.8 mV | 3.4 mV | 7.3 mV |
+| Bias currents at data-valid | at most 2 % | 0.19 % | 0.10 % | 2.23 % (missed) |
+| OTA1 phase margin | at least 60 deg | 89.8 deg | 91.2 deg | 89.1 deg |
+| OTA1 CMFB phase margin | at least 45 deg | 86.3 deg | 85.3 deg | 85.9 deg |
+| OTA2 phase margin | at least 60 deg | 90.4 deg | 97.2 deg | 88.8 deg |
+| OTA2 CMFB phase margin | at least 45 deg | 84.6 deg | 83.6 deg | 84.6 deg |
+| First-integrator settling error | at most 0.1 % | 0.034 % | 0.025 % | 0.030 % |
+| Trim range, positive | at least 15 mV | 22.3 mV | not finished | 22.2 mV |
+| Trim range, negative | at least 15 mV | 22.4 mV | not finished | 22.1 mV |
+| Smallest trim step | at least 0 mV | 0.67 mV | not finished | 0.48 mV |
+| Largest trim step | at most 1 mV | 0.77 mV | not finished | 0.98 mV |
+| Active power | at most 0.5 mW | 0.315 mW | | |
+| Power-down current | at most 0.2 uA | 0.080 uA | | |
+| Converting a sine, rms error | at most 1 % | 0.051 % | | |
+| Converting DC, worst error | at most 1 % | 0.110 % | 0.049 % | 0.098 % |
+
+The offset rows run at the typical process over eight mismatch samples at
+-40 C, 27 C and 85 C, with the code chosen at 27 C by the production search.
+The untrimmed offset ranged from -1.93 mV to 2.38 mV, and the trimmed offset
+was at most 0.50 mV (limit 1.5 mV), so the 0.5 mV stretch row is met as well.
+Until the loop model exists, the search runs the production procedure on the
+offset and DAC steps just measured on transistors.
+
+The project's own bit-timing rows come from bit_timing. The DAC lines change
+at least 0.34 ns, 0.45 ns and 0.29 ns after the delayed phase 2 falls at tt,
+ss_cold and ff_hot (limit above 0), and the least non-overlap gap is 3.6 ns,
+5.4 ns and 2.6 ns (limit 1 ns). DOUT changes 7.2 ns, 10.8 ns and 5.3 ns after
+the rising edge of CLK, so it is sampled on the falling edge.
 
 ## 3 Commands
 
