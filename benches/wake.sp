@@ -9,7 +9,6 @@ Ven   en_source 0 pwl(0 0 300n 0 301n {vdd})
 Vsrcp srcp 0 {vdd/2}
 Vsrcn srcn 0 {vdd/2}
 
-.param stop_time = 40.95u
 
 * ---------------------------------------------------------------- run
 .control
