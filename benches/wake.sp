@@ -9,7 +9,6 @@ Ven   en_source 0 pwl(0 0 300n 0 301n {vdd})
 Vsrcp srcp 0 {vdd/2}
 Vsrcn srcn 0 {vdd/2}
 
-
 * ---------------------------------------------------------------- run
 .control
 save v(en) v(dvalid) v(clk) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
