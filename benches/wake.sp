@@ -13,7 +13,7 @@ Vsrcn srcn 0 {vdd/2}
 .control
 save v(en) v(dvalid) v(clk) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 + v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
-+ i(vdda) i(vibias) @m.xdut.xint1.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
++ v(xdut.vcmi) i(vdda) i(vibias) @m.xdut.xint1.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xint2.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 5n 40.95u
 
@@ -26,10 +26,19 @@ let tail1   = @m.xdut.xint1.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
 let tail2   = @m.xdut.xint2.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
 let ibias   = i(vibias)
 
+* A failed measure keeps its old value, and a window past the end of the run
+* reads 0. The windows are therefore checked, and each new figure starts from
+* a sentinel that stops the run if it remains.
+let t_enable = -1
+let t_valid  = -1
 meas tran t_enable when v(en)=0.9 rise=1
 meas tran t_valid  when v(dvalid)=0.9 rise=1
 let t_valid_end = t_valid + 312.5n
 let t_last      = 40.95u - 312.5n
+if (t_enable le 0) | (t_valid le t_enable) | (t_valid_end gt t_last)
+  echo "error: EN or DVALID not found in the run"
+  quit 1
+end
 
 * one clock cycle from DVALID against the last cycle of the run
 meas tran cm1_valid    avg cm1    from=t_valid to=t_valid_end
@@ -47,6 +56,37 @@ meas tran tail2_final  avg tail2  from=t_last  to=40.95u
 meas tran ibias_valid  avg ibias  from=t_valid to=t_valid_end
 meas tran ibias_final  avg ibias  from=t_last  to=40.95u
 
+* input common modes at the end, lowest summing nodes before and after DVALID
+let incm1_final   = 1e3
+let incm2_final   = 1e3
+let sum1p_waking  = 1e3
+let sum1n_waking  = 1e3
+let sum2p_waking  = 1e3
+let sum2n_waking  = 1e3
+let sum1p_running = 1e3
+let sum1n_running = 1e3
+let sum2p_running = 1e3
+let sum2n_running = 1e3
+meas tran incm1_final   avg incm1 from=t_last to=40.95u
+meas tran incm2_final   avg incm2 from=t_last to=40.95u
+meas tran sum1p_waking  min v(xdut.xint1.sump) from=t_enable to=t_valid
+meas tran sum1n_waking  min v(xdut.xint1.sumn) from=t_enable to=t_valid
+meas tran sum2p_waking  min v(xdut.xint2.sump) from=t_enable to=t_valid
+meas tran sum2n_waking  min v(xdut.xint2.sumn) from=t_enable to=t_valid
+meas tran sum1p_running min v(xdut.xint1.sump) from=t_valid  to=40.95u
+meas tran sum1n_running min v(xdut.xint1.sumn) from=t_valid  to=40.95u
+meas tran sum2p_running min v(xdut.xint2.sump) from=t_valid  to=40.95u
+meas tran sum2n_running min v(xdut.xint2.sumn) from=t_valid  to=40.95u
+let failures = (incm1_final gt 100) + (incm2_final gt 100)
+let failures = failures + (sum1p_waking gt 100) + (sum1n_waking gt 100)
+let failures = failures + (sum2p_waking gt 100) + (sum2n_waking gt 100)
+let failures = failures + (sum1p_running gt 100) + (sum1n_running gt 100)
+let failures = failures + (sum2p_running gt 100) + (sum2n_running gt 100)
+if failures gt 0
+  echo "error: $&failures measures failed"
+  quit 1
+end
+
 let wake_us         = (t_valid - t_enable)/1u
 let cm1_error_mv    = 1000*abs(cm1_valid - cm1_final)
 let cm2_error_mv    = 1000*abs(cm2_valid - cm2_final)
@@ -63,6 +103,23 @@ let ota2_input_cm_v = incm2_valid
 let supply_ua       = supply_final/1u
 let tail1_ua        = tail1_final/1u
 let tail2_ua        = tail2_final/1u
+
+let ota1_input_cm_end_v    = incm1_final
+let ota2_input_cm_end_v    = incm2_final
+let int1_sum_min_waking_v  = (sum1p_waking lt sum1n_waking) ? sum1p_waking : sum1n_waking
+let int2_sum_min_waking_v  = (sum2p_waking lt sum2n_waking) ? sum2p_waking : sum2n_waking
+let int1_sum_min_running_v = (sum1p_running lt sum1n_running) ? sum1p_running : sum1n_running
+let int2_sum_min_running_v = (sum2p_running lt sum2n_running) ? sum2p_running : sum2n_running
+
 print wake_us cm1_error_mv cm2_error_mv bias_error_pct
 print ota1_input_cm_v ota2_input_cm_v supply_ua tail1_ua tail2_ua
+print ota1_input_cm_end_v ota2_input_cm_end_v
+print int1_sum_min_waking_v int1_sum_min_running_v
+print int2_sum_min_waking_v int2_sum_min_running_v
+
+* waveforms for a look at the common modes and the power-up dip
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(en) v(dvalid) v(xdut.vcmi) v(xdut.xint1.sump) v(xdut.xint1.sumn)
++ v(xdut.xint2.sump) v(xdut.xint2.sumn) tail1 tail2
 .endc
