@@ -42,7 +42,7 @@ xdut    vdda_ota vssa sumn sump outp outn loadp loadn vbp vcp vcn vbn vcmo
 +       p1 p1b p2 p2b rst rstb ota2
 
 * v1 is held at its common mode, behind the open sampling switches
-xint    vdda vssa vcmo vcmo vrefp vrefn vcmi
+xint    vdda vssa vcmo vcmo vrefp vrefn vcmi vcmo
 +       p1 p1b p1d p1db p2 p2b p2d p2db dac1 dac1b dac0 dac0b rst rstb
 +       sump sumn loadp loadn int2_network
 
@@ -222,6 +222,11 @@ let cm_pm_deg  = 180 + cm_ph_ugf
 let ugf_mhz    = ugf_hz/1e6
 let cm_ugf_mhz = cm_ugf_hz/1e6
 print pm_deg cm_pm_deg ugf_mhz cm_ugf_mhz dc_gain_db loop_db
+
+* loop gains for a look at their shape
+set wr_singlescale
+set wr_vecnames
+wrdata ota2_loop.dat dm_db dm_ph cm_db cm_ph
 .endc
 
 .end

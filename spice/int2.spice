@@ -4,7 +4,7 @@
 * Capacitors are 50 fF units: Cs2 5, Ci2 10, Cf2 1, so a2 = 1/2 and f2 = 1/10.
 
 * ---------------------------------------------------------------- network
-.subckt int2_network VDDA VSSA V1P V1N VREFP VREFN VCMI
+.subckt int2_network VDDA VSSA V1P V1N VREFP VREFN VCMI VCMO
 + P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB SUMP SUMN V2P V2N
 
 * P path: Cs2 samples V1P
@@ -69,6 +69,16 @@ XCiN_10 SUMN V2N sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 Xshorts BOTSP BOTSN P2D P2DB VDDA VSSA tgate_small
 Xshortf BOTFP BOTFN P1D P1DB VDDA VSSA tgate_small
 
+* Each shorted pair is also switched to VCMO. A short alone leaves the common
+* mode of the pair floating, and nothing then sets the OTA2 input common mode
+* once the reset opens.
+* Cs2 pair in phase 2
+XcmsbP BOTSP VCMO P2D P2DB VDDA VSSA tgate_small
+XcmsbN BOTSN VCMO P2D P2DB VDDA VSSA tgate_small
+* Cf2 pair in phase 1
+XcmfbP BOTFP VCMO P1D P1DB VDDA VSSA tgate_small
+XcmfbN BOTFN VCMO P1D P1DB VDDA VSSA tgate_small
+
 * differential reset
 Xrstp SUMP VCMI RST RSTB VDDA VSSA tgate_small
 Xrstn SUMN VCMI RST RSTB VDDA VSSA tgate_small
@@ -84,7 +94,7 @@ Cwv2n  V2N VSSA 30f
 * ---------------------------------------------------------------- integrator
 .subckt int2 VDDA VSSA V1P V1N VREFP VREFN VCMI VCMO VBP VCP VCN VBN
 + P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB V2P V2N
-Xnetwork VDDA VSSA V1P V1N VREFP VREFN VCMI
+Xnetwork VDDA VSSA V1P V1N VREFP VREFN VCMI VCMO
 + P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB SUMP SUMN V2P V2N int2_network
 
 * p summing node on the inverting input, so V2P rises with V1P
