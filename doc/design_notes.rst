@@ -79,6 +79,100 @@ power-down current from 36 nA to 80 nA against the 0.2 uA limit. The DAC
 switches carry only the rails and could return to regular-Vt devices in a
 cell of their own.
 
+1.7 Second-integrator common mode
+---------------------------------
+
+Once the integrator reset opened, nothing set the common mode of the OTA2
+summing nodes. The bottom plates of Cs2 were only shorted to each other in
+phase 2, and those of Cf2 in phase 1, so neither capacitor carried
+common-mode charge, and the nodes drifted on switch leakage and channel
+charge. At ff_hot their common mode fell from 0.58 V in the first cycle after
+DVALID to -0.04 V within about 10 us, single nodes reached -0.19 V, and the
+OTA2 tail rose from 15.82 uA to 16.18 uA as its input pair came down to
+ground. That rise was the 2.23 % of the bias row. Each shorted pair is now
+also switched to VCMO in the delayed phase in which it is shorted, Cs2 in
+phase 2 and Cf2 in phase 1, and both capacitors then pull the summing nodes
+back toward VCMI every cycle.
+
+The table compares the wake figures before the fix at ff_hot with those
+after it at each corner. Each column is one run of
+``signoff sim signoff/onasigma.toml wake --corner X``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot, before
+     - tt
+     - ss_cold
+     - ff_hot
+   * - OTA2 input common mode at DVALID (V)
+     - 0.578
+     - 0.587
+     - 0.562
+     - 0.640
+   * - OTA2 input common mode at the end (V)
+     - -0.039
+     - 0.586
+     - 0.574
+     - 0.612
+   * - Lowest OTA2 summing node after DVALID (V)
+     - -0.191
+     - 0.435
+     - 0.390
+     - 0.469
+   * - OTA2 tail at the end (uA)
+     - 16.18
+     - 15.55
+     - 15.20
+     - 15.79
+   * - Bias error at DVALID (%)
+     - 2.23
+     - 0.064
+     - 0.18
+     - 0.091
+   * - OTA1 common-mode error (mV)
+     - 2.1
+     - 1.8
+     - 2.6
+     - 6.8
+   * - OTA2 common-mode error (mV)
+     - 7.3
+     - 4.2
+     - 3.4
+     - 8.9
+
+At the end of the runs VCMI was 0.598 V at tt, 0.567 V at ss_cold and
+0.658 V at ff_hot (from the waveforms that wake writes), so the OTA2 input
+common mode settles 12 mV below, 7 mV above and 46 mV below VCMI.
+
+The fix loads VCMO with leakage at ff_hot. The pfet of an off VREFP switch
+of Cf2 has its gate and source at the supply, and this low-Vt device passes
+0.40 uA at ff_hot with 0.95 V across it, against 4.6 nA at tt (operating
+points of tgate_small). Both Cf2 plates now sit on VCMO in phase 1, and in
+phase 2 the VCMO switch of the plate on VREFP leaks in the same way, so the
+current flows into VCMO instead of into a floating pair. At ff_hot VCMO sat
+at 0.990 V against 0.940 V unloaded, and VCMI at 0.658 V against 0.627 V
+before the fix. That matches about 0.6 uA into the divider, since 0.5 uA
+moves VCMO by 42 mV in an operating point of the bias cell at ff_hot. Both
+OTA output common modes follow VCMO, which raised the OTA1 common-mode error
+from 2.1 mV to 6.8 mV. A regular-Vt pfet of the same size leaks 1.7 pA
+there, so the regular-Vt DAC switches proposed in 1.6 would remove the
+shift.
+
+The OTA2 load changed slightly as well. ota2_loop at tt gives a phase margin
+of 90.1 deg against 90.4 deg before, and the common-mode margin rises from
+84.6 deg to 87.9 deg because Cs2 now loads the common-mode loop
+(``signoff sim signoff/onasigma.toml ota2_loop --corner tt``). The
+power-down current at tt rose from 80 nA to 85 nA, with VREFP at 53 nA
+(``signoff sim signoff/onasigma.toml power --corner tt``).
+
+The power-up dip of the summing nodes is not changed by the fix. VCMI itself
+falls below ground within 0.5 us of EN, and the reset holds every summing
+node on it. The lowest summing node from EN to DVALID was -0.69 V (int1) and
+-0.65 V (int2) at tt, -0.52 V and -0.43 V at ss_cold, and -0.65 V and
+-0.56 V at ff_hot, against a floor of -0.1 V. That fault stays open.
+
 2 Simulation
 ============
 
