@@ -222,11 +222,6 @@ let cm_pm_deg  = 180 + cm_ph_ugf
 let ugf_mhz    = ugf_hz/1e6
 let cm_ugf_mhz = cm_ugf_hz/1e6
 print pm_deg cm_pm_deg ugf_mhz cm_ugf_mhz dc_gain_db loop_db
-
-* loop gains for a look at their shape
-set wr_singlescale
-set wr_vecnames
-wrdata ota2_loop.dat dm_db dm_ph cm_db cm_ph
 .endc
 
 .end

@@ -13,7 +13,7 @@ Vsrcn srcn 0 {vdd/2}
 .control
 save v(en) v(dvalid) v(clk) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 + v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
-+ v(xdut.vcmi) v(xdut.vcmo) i(vdda) i(vibias)
++ i(vdda) i(vibias)
 + @m.xdut.xint1.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xint2.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 5n 40.95u
@@ -117,10 +117,4 @@ print ota1_input_cm_v ota2_input_cm_v supply_ua tail1_ua tail2_ua
 print ota1_input_cm_end_v ota2_input_cm_end_v
 print int1_sum_min_waking_v int1_sum_min_running_v
 print int2_sum_min_waking_v int2_sum_min_running_v
-
-* waveforms for a look at the common modes and the power-up dip
-set wr_singlescale
-set wr_vecnames
-wrdata wake.dat v(en) v(dvalid) v(xdut.vcmi) v(xdut.vcmo)
-+ v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) tail1 tail2
 .endc
