@@ -3,11 +3,18 @@
 
 .include ../spice/int1.spice
 .include ../spice/adder.spice
+.include ../spice/wire_loads.spice
 .include stimulus.spice
+.include int1_load.spice
 
 * ---------------------------------------------------------------- parameters
 .param period      = 312.5n
 .param clock_delay = 20n
+
+* At the default tolerances the settling error read half its converged
+* value, so every tolerance is tightened tenfold. Design note 2.7 gives the
+* runs.
+.option klu reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15
 
 * ---------------------------------------------------------------- supplies
 Vdda    vdda    0       {vdd}
@@ -91,45 +98,8 @@ xint1   vdda vssa vddd vssd inp inn vrefp vrefn vcmi vcmo vbp vcp vcn vbn
 +       p1 p1b p1d p1db p2 p2b p2d p2db dac1 dac1b dac0 dac0b rst rstb
 +       trim trim trim trim trim trim v1p v1n int1
 
-* Second integrator input: Cs2 through its own switches. The top plates go to
-* VCMI in phase 1 and to the OTA2 summing nodes in phase 2, which rest at
-* VCMI too, so OTA2 itself is left out to save time.
-xs2inp  v1p     bots2p  p1d p1db vdda vssa tgate_small
-xs2inn  v1n     bots2n  p1d p1db vdda vssa tgate_small
-xs2cmp  tops2p  vcmi    p1  p1b  vdda vssa tgate_small
-xs2cmn  tops2n  vcmi    p1  p1b  vdda vssa tgate_small
-xs2sup  tops2p  vcmi    p2  p2b  vdda vssa tgate_small
-xs2sun  tops2n  vcmi    p2  p2b  vdda vssa tgate_small
-xs2sh   bots2p  bots2n  p2d p2db vdda vssa tgate_small
-XCs2p_1 tops2p  bots2p  sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2p_2 tops2p  bots2p  sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2p_3 tops2p  bots2p  sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2p_4 tops2p  bots2p  sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2p_5 tops2p  bots2p  sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2n_1 tops2n  bots2n  sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2n_2 tops2n  bots2n  sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2n_3 tops2n  bots2n  sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2n_4 tops2n  bots2n  sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2n_5 tops2n  bots2n  sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-
-* Adder, with v2 held at its common mode
-xadder  vdda vssa v1p v1n vcmo vcmo vcmo p1 p1b p1d p1db p2d p2db qp qn adder
-
-* estimated wire loads of the clock, DAC and common-mode lines
-Cwp1    p1      vssd    40f
-Cwp1b   p1b     vssd    40f
-Cwp1d   p1d     vssd    40f
-Cwp1db  p1db    vssd    40f
-Cwp2    p2      vssd    40f
-Cwp2b   p2b     vssd    40f
-Cwp2d   p2d     vssd    40f
-Cwp2db  p2db    vssd    40f
-Cwdac1  dac1    vssd    20f
-Cwdac1b dac1b   vssd    20f
-Cwdac0  dac0    vssd    20f
-Cwdac0b dac0b   vssd    20f
-Cwvcmi  vcmi    vssa    30f
-Cwvcmo  vcmo    vssa    30f
+xload   vdda vssa v1p v1n vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db int1_load
+xwires  vssa vssd p1 p1b p1d p1db p2 p2b p2d p2db dac1 dac1b dac0 dac0b vcmi vcmo wire_loads
 
 * ---------------------------------------------------------------- initial state
 * CTRL and the OTA1 outputs only hold charge, so the operating point leaves

@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * trim_fixture.spice  open-loop first integrator for offset and trim
 * ----------------------------------------------------------------------------
-* Needs int1.spice, adder.spice and stimulus.spice, and the parameters vdd,
-* period and clock_delay. The source nodes drive kit inverters, so each pin
-* is the complement of its source.
+* Needs int1.spice, adder.spice, wire_loads.spice, stimulus.spice and
+* int1_load.spice, and the parameters vdd, period and clock_delay. The
+* source nodes drive kit inverters, so each pin is the complement of its
+* source.
 
 .subckt trim_fixture RESET_SOURCE TRIM_SOURCE0 TRIM_SOURCE1 TRIM_SOURCE2
 + TRIM_SOURCE3 TRIM_SOURCE4 TRIM_SOURCE5 V1P V1N
@@ -51,44 +52,7 @@ Xint1 vdda vssa vddd vssd inp inn vrefp vrefn vcmi vcmo vbp vcp vcn vbn
 + p1 p1b p1d p1db p2 p2b p2d p2db dac1 dac1b dac0 dac0b rst rstb
 + trim0 trim1 trim2 trim3 trim4 trim5 V1P V1N int1
 
-* ---------------------------------------------------------------- load: second integrator input
-* Cs2 of 5 units through the switches of int2. OTA2 is left out to save
-* time, so both top-plate switches go to VCMI, where its virtual ground sits.
-Xsample_p  V1P   bot2p p1d p1db vdda vssa tgate_small
-Xsample_n  V1N   bot2n p1d p1db vdda vssa tgate_small
-Xshort     bot2p bot2n p2d p2db vdda vssa tgate_small
-Xtop1_p    top2p vcmi  p1  p1b  vdda vssa tgate_small
-Xtop1_n    top2n vcmi  p1  p1b  vdda vssa tgate_small
-Xtop2_p    top2p vcmi  p2  p2b  vdda vssa tgate_small
-Xtop2_n    top2n vcmi  p2  p2b  vdda vssa tgate_small
-XCs2p_1 top2p bot2p sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2p_2 top2p bot2p sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2p_3 top2p bot2p sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2p_4 top2p bot2p sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2p_5 top2p bot2p sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2n_1 top2n bot2n sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2n_2 top2n bot2n sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2n_3 top2n bot2n sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2n_4 top2n bot2n sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-XCs2n_5 top2n bot2n sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
-
-* ---------------------------------------------------------------- load: adder
-* C_A follows v1, C_B sees v2 at VCMO
-Xadder vdda vssa V1P V1N vcmo vcmo vcmo p1 p1b p1d p1db p2d p2db qp qn adder
-
-* ---------------------------------------------------------------- estimated wire loads
-Cwp1    p1    vssd 40f
-Cwp1b   p1b   vssd 40f
-Cwp1d   p1d   vssd 40f
-Cwp1db  p1db  vssd 40f
-Cwp2    p2    vssd 40f
-Cwp2b   p2b   vssd 40f
-Cwp2d   p2d   vssd 40f
-Cwp2db  p2db  vssd 40f
-Cwdac1  dac1  vssd 20f
-Cwdac1b dac1b vssd 20f
-Cwdac0  dac0  vssd 20f
-Cwdac0b dac0b vssd 20f
-Cwvcmi  vcmi  vssa 30f
-Cwvcmo  vcmo  vssa 30f
+* ---------------------------------------------------------------- load and wires
+Xload  vdda vssa V1P V1N vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db int1_load
+Xwires vssa vssd p1 p1b p1d p1db p2 p2b p2d p2db dac1 dac1b dac0 dac0b vcmi vcmo wire_loads
 .ends trim_fixture

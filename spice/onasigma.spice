@@ -5,6 +5,7 @@
 .include int1.spice
 .include int2.spice
 .include adder.spice
+.include wire_loads.spice
 .include ../build/rtl/sequencer.spice
 
 .subckt onasigma VDDA VSSA VDDD VSSD VREFP VREFN IBIAS INP INN CLK EN
@@ -28,18 +29,5 @@ Xcomparator VDDD VSSD QP QN P2B DECP_B DECN_B comparator
 Xsrlatch    VDDD VSSD DECP_B DECN_B P1 P1B P2D P2DB DVALID DOUT DAC1 DAC1B DAC0 DAC0B srlatch
 
 * ---------------------------------------------------------------- estimated wire loads
-Cwp1   P1   VSSD 40f
-Cwp1b  P1B  VSSD 40f
-Cwp1d  P1D  VSSD 40f
-Cwp1db P1DB VSSD 40f
-Cwp2   P2   VSSD 40f
-Cwp2b  P2B  VSSD 40f
-Cwp2d  P2D  VSSD 40f
-Cwp2db P2DB VSSD 40f
-Cwdac1  DAC1  VSSD 20f
-Cwdac1b DAC1B VSSD 20f
-Cwdac0  DAC0  VSSD 20f
-Cwdac0b DAC0B VSSD 20f
-Cwvcmi VCMI VSSA 30f
-Cwvcmo VCMO VSSA 30f
+Xwires VSSA VSSD P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B VCMI VCMO wire_loads
 .ends onasigma
