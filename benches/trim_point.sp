@@ -1,5 +1,5 @@
 * trim_point  offset trim of one mismatch sample, open-loop first integrator
-* ----------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Schematic. trim_search.tcl copies this deck into the run folder and fills
 * in every field between at signs. The header's own .temp is overridden by
 * "option temp" before each transient, and the sample's mismatch stays the
@@ -9,23 +9,27 @@
 .include @NETLIST@
 .include @ROOT@/spice/int1.spice
 .include @ROOT@/spice/adder.spice
+.include @ROOT@/spice/wire_loads.spice
 .include @ROOT@/benches/stimulus.spice
+.include @ROOT@/benches/int1_load.spice
 .include @ROOT@/benches/trim_fixture.spice
 
 * ---------------------------------------------------------------- timing
-* A segment is a 2-cycle reset, one cycle to settle and 32 measured cycles.
-* The first reset lasts 8 cycles more, for the bias and CMFB to settle, and
-* KLU runs this circuit about a third faster than the default solver.
+* Every transient starts the OTA1 outputs and CMFB control near balance
+* (.ic below) and holds the reset for 4 cycles while the bias and CMFB
+* settle. Segments then follow from cycle 5 with no reset between them: 8
+* cycles for code 0 and the chosen code, and 4 for each weight, which is a
+* larger shift.
 .param period      = 312.5n
 .param clock_delay = 50n
-.param segment     = {36*period}
-.param start       = {clock_delay + 8*period}
-.option klu
+
+* Design note 2.7 gives the run with every tolerance below tightened tenfold.
+.option klu reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14
 
 * ---------------------------------------------------------------- stimulus
 * The trim sources are rewritten before each transient. Each drives an
 * inverter, so it is low while its pin is high.
-Vreset reset_source 0 pulse(0 {vdd} {start + 2*period + 5n} 1n 1n {segment - 2*period - 1n} {segment})
+Vreset reset_source 0 pwl(0 0 {clock_delay + 4*period + 10n} 0 {clock_delay + 4*period + 11n} {vdd})
 Vtrim0 trim_source0 0 pwl(0 {vdd} 1 {vdd})
 Vtrim1 trim_source1 0 pwl(0 {vdd} 1 {vdd})
 Vtrim2 trim_source2 0 pwl(0 {vdd} 1 {vdd})
@@ -35,6 +39,7 @@ Vtrim5 trim_source5 0 pwl(0 {vdd} 1 {vdd})
 
 Xfixture reset_source trim_source0 trim_source1 trim_source2 trim_source3 trim_source4
 + trim_source5 v1p v1n trim_fixture
+.ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(xfixture.xint1.xota.ctrl)={0.4*vdd}
 
 .control
 save v(v1p) v(v1n)
@@ -44,28 +49,29 @@ save v(v1p) v(v1n)
 * keeps its sentinel and is counted.
 let high    = @VDD@
 let period  = 312.5n
-let segment = 36*period
-let start   = 50n + 8*period
-let first   = start + 3*period + period/2 - 15n
+let segment = 8*period
+let weight_segment = 4*period
+let start   = 50n + 5*period
+let first   = start + period/2 - 15n
 
-* Pin k changes 20 + 3k ns into a segment, while the reset is asserted.
-* Edges that should coincide but come from different arithmetic stop the
-* transient (timestep too small), so no two sources switch together.
+* Pin k changes 20 + 3k ns into a segment, in phase 1. Edges that should
+* coincide but come from different arithmetic stop the transient (timestep
+* too small), so no two sources switch together.
 let weight_on0  = start + 20n
-let weight_on1  = start + segment + 23n
-let weight_on2  = start + 2*segment + 26n
-let weight_on3  = start + 3*segment + 29n
-let weight_on4  = start + 4*segment + 32n
+let weight_on1  = start + weight_segment + 23n
+let weight_on2  = start + 2*weight_segment + 26n
+let weight_on3  = start + 3*weight_segment + 29n
+let weight_on4  = start + 4*weight_segment + 32n
 let weight_up0  = weight_on0 + 1n
 let weight_up1  = weight_on1 + 1n
 let weight_up2  = weight_on2 + 1n
 let weight_up3  = weight_on3 + 1n
 let weight_up4  = weight_on4 + 1n
-let weight_off0 = weight_on0 + segment
-let weight_off1 = weight_on1 + segment
-let weight_off2 = weight_on2 + segment
-let weight_off3 = weight_on3 + segment
-let weight_off4 = weight_on4 + segment
+let weight_off0 = weight_on0 + weight_segment
+let weight_off1 = weight_on1 + weight_segment
+let weight_off2 = weight_on2 + weight_segment
+let weight_off3 = weight_on3 + weight_segment
+let weight_off4 = weight_on4 + weight_segment
 let weight_end0 = weight_off0 + 1n
 let weight_end1 = weight_off1 + 1n
 let weight_end2 = weight_off2 + 1n
@@ -87,15 +93,15 @@ set failures = 0
 
 * ---------------------------------------------------------------- code 0 at 27 C
 option temp=27
-tran 2n 13.7u
+tran 2n 4.26875u
 let v1diff  = v(v1p) - v(v1n)
 let level_start = 1e3
 let level_end   = 1e3
-let t_end = first + 32*period
+let t_end = first + segment
 meas tran level_start find v1diff at=$&first > /dev/null
 meas tran level_end   find v1diff at=$&t_end > /dev/null
 let failures = $failures + ((level_start gt 10) | (level_end gt 10))
-let offset_27c_mv = (level_end - level_start)*5/32*1000
+let offset_27c_mv = (level_end - level_start)*5/8*1000
 set failures = $&failures
 set offset_27c_mv = $&offset_27c_mv
 
@@ -109,21 +115,21 @@ alter @Vtrim2[pwl] = [ 0 $&high $&weight_on2 $&high $&weight_up2 0 $&weight_off2
 alter @Vtrim3[pwl] = [ 0 $&high $&weight_on3 $&high $&weight_up3 0 $&weight_off3 0 $&weight_end3 $&high ]
 alter @Vtrim4[pwl] = [ 0 $&high $&weight_on4 $&high $&weight_up4 0 $&weight_off4 0 $&weight_end4 $&high ]
 alter @Vtrim5[pwl] = [ 0 $&sign_level 1 $&sign_level ]
-tran 2n 58.7u
+tran 2n 8.01875u
 let v1diff  = v(v1p) - v(v1n)
 let offset  = $offset_27c_mv
 let failures = $failures
 let weights = vector(5)*0
 let bit = 0
 while bit lt 5
-  let t_start = first + bit*segment
-  let t_end   = t_start + 32*period
+  let t_start = first + bit*weight_segment
+  let t_end   = t_start + weight_segment
   let level_start = 1e3
   let level_end   = 1e3
   meas tran level_start find v1diff at=$&t_start > /dev/null
   meas tran level_end   find v1diff at=$&t_end   > /dev/null
   let failures = failures + ((level_start gt 10) | (level_end gt 10))
-  let shifted  = (level_end - level_start)*5/32*1000
+  let shifted  = (level_end - level_start)*5/4*1000
   let weights[bit] = (offset gt 0) ? offset - shifted : shifted - offset
   let bit = bit + 1
 end
@@ -166,20 +172,20 @@ alter @Vtrim5[pwl] = [ 0 $&high $&chosen_on5 $&high $&chosen_up5 $&level5 ]
 set trim_word = $&trim_word
 set failures  = $&failures
 option temp=@ROW_TEMP@
-tran 2n 24.9u
+tran 2n 6.76875u
 let v1diff   = v(v1p) - v(v1n)
 let failures = $failures
 let offsets  = vector(2)*0
 let index = 0
 while index lt 2
   let t_start = first + index*segment
-  let t_end   = t_start + 32*period
+  let t_end   = t_start + segment
   let level_start = 1e3
   let level_end   = 1e3
   meas tran level_start find v1diff at=$&t_start > /dev/null
   meas tran level_end   find v1diff at=$&t_end   > /dev/null
   let failures = failures + ((level_start gt 10) | (level_end gt 10))
-  let offsets[index] = (level_end - level_start)*5/32*1000
+  let offsets[index] = (level_end - level_start)*5/8*1000
   let index = index + 1
 end
 let offset_untrimmed_mv = offsets[0]

@@ -16,9 +16,9 @@ set bench_folder [file dirname [file normalize [info script]]]
 set root         [file dirname $bench_folder]
 source [file join $root scripts command_line.tcl]
 
-# First-integrator cycles of one point: three transients of 8 warm-up cycles
-# and eight segments of 36 cycles.
-set cycles [expr {3*8 + 8*36}]
+# First-integrator cycles of one point: three transients of 5 cycles of reset
+# and release, three segments of 8 cycles and five of 4.
+set cycles [expr {3*5 + 3*8 + 5*4}]
 
 set note "note: until the loop model exists, the search runs the production\
 procedure on the offset and steps just measured"
@@ -95,7 +95,7 @@ proc environment {name} {
     return $::env($name)
 }
 
-proc run_point {} {
+proc run_point {template} {
     global root bench_folder cycles note
 
     set folder    [environment SIGNOFF_DIR]
@@ -112,7 +112,7 @@ proc run_point {} {
         @ROOT@      $root \
         @VDD@       $vdd \
         @FULLSCALE@ $fullscale \
-        @ROW_TEMP@  $row_temp] [read_file [file join $bench_folder trim_point.sp]]]
+        @ROW_TEMP@  $row_temp] [read_file $template]]
     if {[regexp {@[A-Z_]+@} $deck field]} {
         command_line::fail "template field $field left unfilled"
     }
@@ -193,8 +193,10 @@ command_line::main {
         }
         puts [pin_word [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]]
     } elseif {[llength $argv] == 0} {
-        run_point
+        run_point [file join $bench_folder trim_point.sp]
+    } elseif {[llength $argv] == 2 && [lindex $argv 0] eq "-deck"} {
+        run_point [file normalize [lindex $argv 1]]
     } else {
-        command_line::fail "usage: trim_search.tcl ?word FULLSCALE OFFSET W1 W2 W4 W8 W16?"
+        command_line::fail "usage: trim_search.tcl ?-deck TEMPLATE? | word FULLSCALE OFFSET W1 W2 W4 W8 W16"
     }
 }

@@ -1,59 +1,70 @@
-* trim_sweep  trim DAC codes -31 to +31 on the open-loop first integrator
-* ----------------------------------------------------------------
+* trim_sweep  trim DAC steps on the open-loop first integrator
+* ----------------------------------------------------------------------------
 * Schematic. Offsets are input-referred and positive where the modulator
 * would read a positive input. A positive code moves the offset up.
+*
+* The DAC is binary-weighted, so the bench measures +0, -0 and each weight of
+* either sign, and builds every other code by superposition.
 
 .include ../spice/int1.spice
 .include ../spice/adder.spice
+.include ../spice/wire_loads.spice
 .include stimulus.spice
+.include int1_load.spice
 .include trim_fixture.spice
 
 * ---------------------------------------------------------------- timing
-* A segment is a 2-cycle reset, one cycle to settle and 16 measured cycles.
-* The plan's 32 cycles a code would cost 70 minutes at ss_cold, so 16 are
-* measured; the drift is still 16 bit cycles with 8 of each DAC bit.
-* The first reset lasts 8 cycles more, for the bias and CMFB to settle, and
-* KLU runs this circuit about a third faster than the default solver.
+* The OTA1 outputs and CMFB control start near balance (.ic below), and the
+* reset holds for 4 cycles while the bias and CMFB settle. Segment i then runs
+* 8 cycles from cycle 5 + 8i with no reset between segments, and the signs
+* alternate, so v1 stays within one segment's drift of zero.
 .param period      = 312.5n
 .param clock_delay = 50n
-.param segment     = {20*period}
-.param start       = {clock_delay + 8*period}
-.option klu
+.param segment     = {8*period}
+.param start       = {clock_delay + 5*period}
+
+* The steps are a few hundred microvolts, so reltol is tightened from its
+* default of 1e-3. Design note 2.7 gives the run with every tolerance below
+* tightened tenfold.
+.option klu reltol=3e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14
 
 * ---------------------------------------------------------------- codes
-* Segment i holds code +i below 32 and -(i - 32) from 32 on, so -0 follows
-* +31. Each source drives an inverter, so it is low while its pin is high.
-* The pins change 3 ns apart, because edges that should coincide but come
-* from different pulse arithmetic stop the transient (timestep too small).
-Vreset reset_source 0 pulse(0     {vdd} {start + 2*period + 5n} 1n 1n {segment - 2*period - 1n} {segment})
-Vtrim0 trim_source0 0 pulse({vdd} 0     {start + segment + 20n}    1n 1n {segment - 1n}    {2*segment})
-Vtrim1 trim_source1 0 pulse({vdd} 0     {start + 2*segment + 23n}  1n 1n {2*segment - 1n}  {4*segment})
-Vtrim2 trim_source2 0 pulse({vdd} 0     {start + 4*segment + 26n}  1n 1n {4*segment - 1n}  {8*segment})
-Vtrim3 trim_source3 0 pulse({vdd} 0     {start + 8*segment + 29n}  1n 1n {8*segment - 1n}  {16*segment})
-Vtrim4 trim_source4 0 pulse({vdd} 0     {start + 16*segment + 32n} 1n 1n {16*segment - 1n} {32*segment})
-Vtrim5 trim_source5 0 pulse({vdd} 0     {start + 32*segment + 35n} 1n 1n {64*segment}      {128*segment})
+*   segment  0   1   2   3   4   5   6   7   8   9   10   11
+*   code    +0  -0  +1  -1  +2  -2  +4  -4  +8  -8  +16  -16
+* Each source drives an inverter, so it is low while its pin is high. The
+* pins change in phase 1, 20 + 3k ns into a segment, because edges that
+* should coincide but come from different pulse arithmetic stop the
+* transient (timestep too small).
+Vreset reset_source 0 pwl(0 0 {clock_delay + 4*period + 10n} 0 {clock_delay + 4*period + 11n} {vdd})
+Vtrim0 trim_source0 0 pulse({vdd} 0 {start + 2*segment + 20n}  1n 1n {2*segment - 1n} {24*segment})
+Vtrim1 trim_source1 0 pulse({vdd} 0 {start + 4*segment + 23n}  1n 1n {2*segment - 1n} {24*segment})
+Vtrim2 trim_source2 0 pulse({vdd} 0 {start + 6*segment + 26n}  1n 1n {2*segment - 1n} {24*segment})
+Vtrim3 trim_source3 0 pulse({vdd} 0 {start + 8*segment + 29n}  1n 1n {2*segment - 1n} {24*segment})
+Vtrim4 trim_source4 0 pulse({vdd} 0 {start + 10*segment + 32n} 1n 1n {2*segment - 1n} {24*segment})
+Vtrim5 trim_source5 0 pulse({vdd} 0 {start + segment + 35n}    1n 1n {segment - 1n}   {2*segment})
 
 Xfixture reset_source trim_source0 trim_source1 trim_source2 trim_source3 trim_source4
 + trim_source5 v1p v1n trim_fixture
+.ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(xfixture.xint1.xota.ctrl)={0.4*vdd}
 
 * ---------------------------------------------------------------- measurement
-* Vos = delta(v1) Ci1 / (16 Cs1), with v1 taken 15 ns before the end of
+* Vos = delta(v1) Ci1 / (8 Cs1), with v1 taken 15 ns before the end of
 * phase 1. A failed measure keeps its sentinel and is counted.
 .control
 save v(v1p) v(v1n)
-tran 2n 402.6u
+tran 2n 31.76875u
 let v1diff = v(v1p) - v(v1n)
 
-let period    = 312.5n
-let segment   = 20*period
-let first     = 50n + 8*period + 3*period + period/2 - 15n
-let offsets   = vector(64)*0
-let failures  = 0
+let period   = 312.5n
+let segment  = 8*period
+let first    = 50n + 5*period + period/2 - 15n
+let measured = vector(12)*0
+let failures = 0
 
 let index = 0
-while index lt 64
+while index lt 12
   let t_start = first + index*segment
-  let t_end   = t_start + 16*period
+  let t_end   = t_start + segment
   let level_start = 1e3
   let level_end   = 1e3
   meas tran level_start find v1diff at=$&t_start > /dev/null
@@ -61,50 +72,78 @@ while index lt 64
   if (level_start gt 10) | (level_end gt 10)
     let failures = failures + 1
   end
-  let offsets[index] = (level_end - level_start)*5/16*1000
+  let measured[index] = (level_end - level_start)*5/8*1000
   let index = index + 1
 end
 
-* TRIM[5], TRIM[4:0] and the offset of each segment, for the datasheet
-echo "sign magnitude offset_mv" > trim_offsets.txt
-let index = 0
-while index lt 64
-  let sign      = (index gt 31) ? 1 : 0
-  let magnitude = index - 32*sign
-  let value     = offsets[index]
-  echo "$&sign $&magnitude $&value" >> trim_offsets.txt
-  let index = index + 1
+* weights of either sign, from +0 and -0
+let plus_zero  = measured[0]
+let minus_zero = measured[1]
+let weight_plus  = vector(5)*0
+let weight_minus = vector(5)*0
+let bit = 0
+while bit lt 5
+  let weight_plus[bit]  = measured[2 + 2*bit] - plus_zero
+  let weight_minus[bit] = minus_zero - measured[3 + 2*bit]
+  let bit = bit + 1
 end
 
-* code c sits at index c, and code -c at index 32 + c
-let step_min = 1e3
-let step_max = -1e3
+* offset of code c at index c + 31, code 0 taken as +0
+let offsets = vector(63)*0
 let code = -31
-while code lt 31
-  if code lt 0
-    let lower = offsets[32 - code]
-  else
-    let lower = offsets[code]
+while code lt 32
+  let magnitude = abs(code)
+  let sum = 0
+  let bit = 0
+  let place = 1
+  while bit lt 5
+    let set_bit = floor(magnitude/place) - 2*floor(magnitude/(2*place))
+    if code lt 0
+      let sum = sum - set_bit*weight_minus[bit]
+    else
+      let sum = sum + set_bit*weight_plus[bit]
+    end
+    let bit = bit + 1
+    let place = 2*place
   end
-  if code lt -1
-    let upper = offsets[31 - code]
-  else
-    let upper = offsets[code + 1]
-  end
-  let step = upper - lower
-  let step_min = (step lt step_min) ? step : step_min
-  let step_max = (step gt step_max) ? step : step_max
+  let offsets[code + 31] = ((code lt 0) ? minus_zero : plus_zero) + sum
   let code = code + 1
 end
 
-let offset_code0_mv      = offsets[0]
-let offset_minus_zero_mv = offsets[32]
-let step_m1_0_mv         = offsets[0] - offsets[33]
-let step_0_p1_mv         = offsets[1] - offsets[0]
-let trim_pos_mv          = offsets[31] - offsets[0]
-let trim_neg_mv          = offsets[0] - offsets[63]
+let step_min = 1e3
+let step_max = -1e3
+let index = 0
+while index lt 62
+  let step = offsets[index + 1] - offsets[index]
+  let step_min = (step lt step_min) ? step : step_min
+  let step_max = (step gt step_max) ? step : step_max
+  let index = index + 1
+end
+
+* TRIM[5], TRIM[4:0] and the offset of each code, for the datasheet
+echo "sign magnitude offset_mv" > trim_offsets.txt
+echo "1 0 $&minus_zero" >> trim_offsets.txt
+let code = -31
+while code lt 32
+  let sign      = (code lt 0) ? 1 : 0
+  let magnitude = abs(code)
+  let value     = offsets[code + 31]
+  echo "$&sign $&magnitude $&value" >> trim_offsets.txt
+  let code = code + 1
+end
+
+let offset_code0_mv      = plus_zero
+let offset_minus_zero_mv = minus_zero
+let step_m1_0_mv         = offsets[31] - offsets[30]
+let step_0_p1_mv         = offsets[32] - offsets[31]
+let trim_pos_mv          = offsets[62] - offsets[31]
+let trim_neg_mv          = offsets[31] - offsets[0]
 let trim_step_min_mv     = step_min
 let trim_step_max_mv     = step_max
+let weight1_plus_mv      = weight_plus[0]
+let weight16_plus_mv     = weight_plus[4]
+let weight1_minus_mv     = weight_minus[0]
+let weight16_minus_mv    = weight_minus[4]
 
 echo "measure_failures = $&failures"
 if failures = 0
@@ -116,6 +155,10 @@ if failures = 0
   echo "step_0_p1_mv = $&step_0_p1_mv"
   echo "offset_code0_mv = $&offset_code0_mv"
   echo "offset_minus_zero_mv = $&offset_minus_zero_mv"
+  echo "weight1_plus_mv = $&weight1_plus_mv"
+  echo "weight16_plus_mv = $&weight16_plus_mv"
+  echo "weight1_minus_mv = $&weight1_minus_mv"
+  echo "weight16_minus_mv = $&weight16_minus_mv"
 end
 .endc
 
