@@ -9,7 +9,7 @@ set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder command_line.tcl]
 source [file join $script_folder trim_procedure.tcl]
 
-set usage "trim_search.tcl -offset MV -weights \"W1 W2 W4 W8 W16\" ?-window 4096? ?-fullscale 1800?"
+set usage "trim_search.tcl -offset MV -weights \"W1 W2 W4 W8 W16\" ?-window 16384? ?-fullscale 1800?"
 
 # ------------------------------------------------------------------------------
 #  Linear prediction
@@ -27,9 +27,11 @@ proc residual {offset weights sign magnitude} {
     expr {$sign ? $offset - $shift : $offset + $shift}
 }
 
-# Count over the window, as the mean quantised to 1/window of full scale
+# Sum of the window's bits, each +1 or -1, so it moves in steps of 2 and one
+# step is 2/window of full scale
 proc counted {offset weights window fullscale sign magnitude} {
-    expr {round([residual $offset $weights $sign $magnitude] / $fullscale * $window)}
+    set mean [expr {[residual $offset $weights $sign $magnitude] / $fullscale}]
+    expr {2*round($mean * $window / 2.0)}
 }
 
 # ------------------------------------------------------------------------------
@@ -38,7 +40,7 @@ proc counted {offset weights window fullscale sign magnitude} {
 
 command_line::main {
     lassign [command_line::parse $argv \
-        {-offset {} -weights {} -window 4096 -fullscale 1800} $usage] options positional
+        {-offset {} -weights {} -window 16384 -fullscale 1800} $usage] options positional
     if {[llength $positional] != 0} {
         command_line::fail "unexpected argument '[lindex $positional 0]'\nusage: $usage"
     }
@@ -46,6 +48,9 @@ command_line::main {
     # Options
     set offset    [command_line::real [dict get $options -offset] "-offset"]
     set window    [command_line::positive_integer [dict get $options -window] "-window"]
+    if {$window % 2} {
+        command_line::fail "-window must be even, because a sum of bits moves in steps of 2"
+    }
     set fullscale [command_line::positive_real [dict get $options -fullscale] "-fullscale"]
     if {[catch {llength [dict get $options -weights]} count] || $count != 5} {
         command_line::fail "-weights must list five shifts in mV, for W1 W2 W4 W8 W16"

@@ -8,8 +8,9 @@ equal {$positive(search_kept)} 1
 run negative tests/cases/trim_search/word_probe.tcl 1800 -7.3 0.7 1.4 2.8 5.6 11.2
 equal {$negative(word)} 10
 
-# At 1710 mV full scale the search keeps only TRIM[5] (see fullscale), so
-# the word holds the sign of a zero magnitude.
+# +0.485 mV at 1710 mV full scale: W1 overshoots to -0.215 mV, a count of
+# -2, so the search keeps only TRIM[5] and the word holds the sign of a zero
+# magnitude.
 run narrow tests/cases/trim_search/word_probe.tcl 1710 0.485 0.7 1.4 2.8 5.6 11.2
 equal {$narrow(word)} 32
 
