@@ -114,6 +114,8 @@ Xp1d_06 mid mid p1d p1db vdd 0  tgate_small
 Xp1d_07 mid mid p1d p1db vdd 0  tgate_small
 Xp1d_08 mid mid p1d p1db vdd 0  tgate_small
 Xp1d_09 mid mid p1d p1db vdd 0  tgate_small
+Xp1d_10 mid mid p1d p1db vdd 0  tgate_small
+Xp1d_11 mid mid p1d p1db vdd 0  tgate_small
 
 Xp2d_01 mid mid p2d p2db vdd 0  tgate_small
 Xp2d_02 mid mid p2d p2db vdd 0  tgate_small
@@ -121,15 +123,17 @@ Xp2d_03 mid mid p2d p2db vdd 0  tgate_small
 Xp2d_04 mid mid p2d p2db vdd 0  tgate_small
 Xp2d_05 mid mid p2d p2db vdd 0  tgate_small
 Xp2d_06 mid mid p2d p2db vdd 0  tgate_small
+Xp2d_07 mid mid p2d p2db vdd 0  tgate_small
+Xp2d_08 mid mid p2d p2db vdd 0  tgate_small
 
-Xdac1_01 mid mid dac1 dac1b vdd 0  tgate_large
-Xdac1_02 mid mid dac1 dac1b vdd 0  tgate_large
-Xdac1_03 mid mid dac1 dac1b vdd 0  tgate_small
-Xdac1_04 mid mid dac1 dac1b vdd 0  tgate_small
-Xdac0_01 mid mid dac0 dac0b vdd 0  tgate_large
-Xdac0_02 mid mid dac0 dac0b vdd 0  tgate_large
-Xdac0_03 mid mid dac0 dac0b vdd 0  tgate_small
-Xdac0_04 mid mid dac0 dac0b vdd 0  tgate_small
+Xdac1_01 mid mid dac1 dac1b vdd 0  tgate_reference_large
+Xdac1_02 mid mid dac1 dac1b vdd 0  tgate_reference_large
+Xdac1_03 mid mid dac1 dac1b vdd 0  tgate_reference_small
+Xdac1_04 mid mid dac1 dac1b vdd 0  tgate_reference_small
+Xdac0_01 mid mid dac0 dac0b vdd 0  tgate_reference_large
+Xdac0_02 mid mid dac0 dac0b vdd 0  tgate_reference_large
+Xdac0_03 mid mid dac0 dac0b vdd 0  tgate_reference_small
+Xdac0_04 mid mid dac0 dac0b vdd 0  tgate_reference_small
 
 * estimated wire loads, as at the top level
 Cwire_p1    p1          0           40f

@@ -10,8 +10,8 @@
 
 * P path: sampling switches
 XinP   INP BOTP P1D P1DB VDDA VSSA tgate_large
-XrefpP BOTP VREFP DAC1 DAC1B VDDA VSSA tgate_large
-XrefnP BOTP VREFN DAC0 DAC0B VDDA VSSA tgate_large
+XrefpP BOTP VREFP DAC1 DAC1B VDDA VSSA tgate_reference_large
+XrefnP BOTP VREFN DAC0 DAC0B VDDA VSSA tgate_reference_large
 XcmP   TOPP VCMI P1 P1B VDDA VSSA tgate_large
 XsumP  TOPP SUMP P2 P2B VDDA VSSA tgate_large
 
@@ -45,8 +45,8 @@ XCiP_20 SUMP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 
 * N path: sampling switches
 XinN   INN BOTN P1D P1DB VDDA VSSA tgate_large
-XrefpN BOTN VREFP DAC0 DAC0B VDDA VSSA tgate_large
-XrefnN BOTN VREFN DAC1 DAC1B VDDA VSSA tgate_large
+XrefpN BOTN VREFP DAC0 DAC0B VDDA VSSA tgate_reference_large
+XrefnN BOTN VREFN DAC1 DAC1B VDDA VSSA tgate_reference_large
 XcmN   TOPN VCMI P1 P1B VDDA VSSA tgate_large
 XsumN  TOPN SUMN P2 P2B VDDA VSSA tgate_large
 

@@ -18,8 +18,8 @@ XCsP_04 TOPSP BOTSP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 XCsP_05 TOPSP BOTSP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 
 * P path: Cf2 feedback DAC
-XrefpP BOTFP VREFP DAC1 DAC1B VDDA VSSA tgate_small
-XrefnP BOTFP VREFN DAC0 DAC0B VDDA VSSA tgate_small
+XrefpP BOTFP VREFP DAC1 DAC1B VDDA VSSA tgate_reference_small
+XrefnP BOTFP VREFN DAC0 DAC0B VDDA VSSA tgate_reference_small
 XcmfP  TOPFP VCMI P1 P1B VDDA VSSA tgate_small
 XsumfP TOPFP SUMP P2 P2B VDDA VSSA tgate_small
 XCfP_01 TOPFP BOTFP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
@@ -47,8 +47,8 @@ XCsN_04 TOPSN BOTSN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 XCsN_05 TOPSN BOTSN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 
 * N path: Cf2 feedback DAC
-XrefpN BOTFN VREFP DAC0 DAC0B VDDA VSSA tgate_small
-XrefnN BOTFN VREFN DAC1 DAC1B VDDA VSSA tgate_small
+XrefpN BOTFN VREFP DAC0 DAC0B VDDA VSSA tgate_reference_small
+XrefnN BOTFN VREFN DAC1 DAC1B VDDA VSSA tgate_reference_small
 XcmfN  TOPFN VCMI P1 P1B VDDA VSSA tgate_small
 XsumfN TOPFN SUMN P2 P2B VDDA VSSA tgate_small
 XCfN_01 TOPFN BOTFN sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
