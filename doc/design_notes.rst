@@ -173,6 +173,146 @@ node on it. The lowest summing node from EN to DVALID was -0.69 V (int1) and
 -0.65 V (int2) at tt, -0.52 V and -0.43 V at ss_cold, and -0.65 V and
 -0.56 V at ff_hot, against a floor of -0.1 V. That fault stays open.
 
+1.8 Regular-Vt reference switches
+---------------------------------
+
+The DAC reference switches of Cs1 and Cf2 only ever pass VREFP or VREFN, but
+they used the low-Vt gates of 1.1, whose off leakage caused the power-down
+current of 1.6 and the VCMO shift of 1.7. The eight switches (XrefpP, XrefnP,
+XrefpN and XrefnN of int1 and of int2) now use two regular-Vt gates,
+tgate_reference_large for Cs1 and tgate_reference_small for Cf2. At a rail
+one device has the whole supply as gate drive, so a regular-Vt device of
+about the low-Vt size reaches the same on-resistance there. The pfets are
+0.2 um long, because at 0.15 um an off pfet of the large gate still leaks
+0.36 uA across the rails at ff_hot, against 56 pA at 0.2 um.
+
+The table compares the gates in operating points of each gate alone, on
+with 1 mV across at its rail and off between VREFP and VDD/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - nfet, pfet (um)
+     - On at VREFP, ss_cold
+     - On at VREFN, ss_cold
+     - Off, tt
+     - Off, ff_hot
+   * - tgate_large
+     - 4/0.15, 8/0.35 low Vt
+     - 0.58 kOhm
+     - 0.20 kOhm
+     - 4.4 nA
+     - 0.87 uA
+   * - tgate_reference_large
+     - 4.5/0.15, 10/0.2
+     - 0.52 kOhm
+     - 0.19 kOhm
+     - 0.04 pA
+     - 30 pA
+   * - tgate_small
+     - 1/0.15, 2/0.35 low Vt
+     - 2.54 kOhm
+     - 0.88 kOhm
+     - 4.6 nA
+     - 0.40 uA
+   * - tgate_reference_small
+     - 1.2/0.15, 2.5/0.2
+     - 2.22 kOhm
+     - 0.76 kOhm
+     - 0.04 pA
+     - 29 pA
+
+The next table gives the figures of the modulator before and after the
+change. Each comes from ``signoff sim signoff/onasigma.toml BENCH --corner X``
+with the bench and corner of its row. The low-Vt figures of power at ff_hot
+and of int1_settle, other than its settling error at tt and ss_cold, come
+from copies of the same run decks with the low-Vt gates put back. bit_timing
+also gained the four VCMO switches of int2 (1.7) as loads on P1D and P2D.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench, corner
+     - Low Vt
+     - Regular Vt
+   * - Power-down current
+     - power, tt
+     - 85 nA
+     - 55 nA
+   * - VREFP current in power-down
+     - power, tt
+     - 53 nA
+     - 24 nA
+   * - Power-down current
+     - power, ff_hot
+     - 7.5 uA
+     - 3.8 uA
+   * - First-integrator settling error
+     - int1_settle, tt
+     - 0.034 %
+     - 0.032 %
+   * - First-integrator settling error
+     - int1_settle, ss_cold
+     - 0.025 %
+     - 0.025 %
+   * - Lowest summing node
+     - int1_settle, ss_cold
+     - -0.157 V
+     - -0.183 V
+   * - Charge error of the worst step
+     - int1_settle, ff_hot
+     - -7.7 fC
+     - -4.7 fC
+   * - VCMO at the end of the run
+     - wake, ff_hot
+     - 0.990 V
+     - 0.956 V
+   * - VCMI at the end of the run
+     - wake, ff_hot
+     - 0.658 V
+     - 0.637 V
+   * - OTA1 common-mode error
+     - wake, ff_hot
+     - 6.8 mV
+     - 11.2 mV
+   * - DAC bit hold
+     - bit_timing, tt, ss_cold, ff_hot
+     - 0.34, 0.45, 0.29 ns
+     - 0.36, 0.47, 0.30 ns
+   * - Clock gap
+     - bit_timing, tt, ss_cold, ff_hot
+     - 3.6, 5.4, 2.6 ns
+     - 3.6, 5.4, 2.6 ns
+
+Two leakage paths remain, both through low-Vt switches that pass mid-rail
+signals. In the power run the clock stops in phase 2, so P2D and one DAC line
+stay high and one reference switch of each capacitor stays on. VREFP then
+leaks through the off input switch of Cs1 and the off VCMO and short switches
+of Cf2. At ff_hot the power run holds DAC0 high, with BOTN at VREFP and
+2.63 uA leaving VREFP. A copy of its deck with meters in the input resistors
+held DAC1 instead, with BOTP and BOTFP at VREFP, and gave 1.94 uA from VREFP,
+of which 0.52 uA flowed out through INP, and 3.1 uA in all against 3.8 uA. The
+power-down figure therefore depends on the bit that is held when the clock
+stops. Holding every DAC line low in power-down would break this path.
+
+The second path is the VCMO switch of the Cf2 plate that sits on VREFP in
+phase 2, which passes about 0.40 uA into VCMO for half of each cycle at
+ff_hot. VCMO therefore settles at 0.956 V against 0.940 V unloaded.
+
+At ss_cold the lowest summing node of int1 is 27 mV lower. The bottom plates
+switch as fast as before (0.69 ns fall and 1.58 ns rise in the first step of
+int1_settle), but the rising plate now starts 49 ps after the falling one,
+against 12 ps, most likely because of the higher thresholds. The larger skew
+leaves a larger common-mode step on the summing nodes.
+
+The OTA1 common-mode error at ff_hot rose from 6.8 mV to 11.2 mV (limit
+20 mV). After DVALID, VCMO moves by only 3 mV, while the OTA1 output common
+mode falls from 28 mV above VCMO in the first cycle to 20 mV above it within
+about ten cycles. The error therefore lies in the settling of the OTA1
+common-mode loop after the reset, and its cause is not analysed yet.
+
 2 Simulation
 ============
 
