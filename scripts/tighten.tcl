@@ -1,0 +1,63 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+#  tighten.tcl    copy of a deck with its tolerances tightened
+# ==============================================================================
+
+package require Tcl 8.6
+
+set script_folder [file dirname [file normalize [info script]]]
+source [file join $script_folder command_line.tcl]
+
+set usage "tighten.tcl -deck DECK -out DECK ?-factor 10?"
+set tolerances {reltol abstol vntol chgtol}
+
+proc read_text {path} {
+    if {![file readable $path]} {
+        command_line::fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+command_line::main {
+    lassign [command_line::parse $argv {-deck {} -out {} -factor 10} $usage] options positional
+    if {[llength $positional] != 0} {
+        command_line::fail "unexpected argument '[lindex $positional 0]'\nusage: $usage"
+    }
+    set deck   [file normalize [dict get $options -deck]]
+    set out    [dict get $options -out]
+    set factor [command_line::positive_real [dict get $options -factor] "-factor"]
+    set folder [file dirname $deck]
+
+    # Every tolerance must be stated on one .option line, so that none is
+    # left at a default that the copy would not tighten.
+    set lines {}
+    set tightened 0
+    foreach line [split [read_text $deck] \n] {
+        if {[regexp -nocase {^\s*\.options?\s} $line] && [regexp -nocase {reltol=} $line]} {
+            incr tightened
+            foreach name $tolerances {
+                set pattern "(?i)\\m${name}=(\\S+)"
+                if {![regexp $pattern $line -> value]} {
+                    command_line::fail "$deck states no $name on its tolerance line"
+                }
+                set value [command_line::positive_real $value $name]
+                regsub $pattern $line "$name=[format %.3g [expr {$value / $factor}]]" line
+            }
+        } elseif {[regexp -nocase {^(\s*\.include\s+)(\S+)(.*)$} $line -> head path tail]
+                  && [file pathtype $path] eq "relative"} {
+            set line "$head[file normalize [file join $folder $path]]$tail"
+        }
+        lappend lines $line
+    }
+    if {$tightened != 1} {
+        command_line::fail "$deck holds $tightened tolerance lines, one is needed"
+    }
+
+    file mkdir [file dirname $out]
+    set channel [open $out w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+}
