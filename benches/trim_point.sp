@@ -23,8 +23,11 @@
 .param period      = 312.5n
 .param clock_delay = 50n
 
-* Design note 2.7 gives the run with every tolerance below tightened tenfold.
-.option klu reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14
+* abstol is raised, because at -40 C the default held Newton for 10
+* iterations a timepoint on picoampere currents, which carry no charge that
+* matters here. Design note 2.7 gives the run with every tolerance below
+* tightened tenfold.
+.option klu reltol=1e-3 abstol=1e-10 vntol=1e-6 chgtol=1e-14
 
 * ---------------------------------------------------------------- stimulus
 * The trim sources are rewritten before each transient. Each drives an
