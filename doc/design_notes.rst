@@ -143,7 +143,7 @@ after it at each corner. Each column is one run of
      - 8.9
 
 At the end of the runs VCMI was 0.598 V at tt, 0.567 V at ss_cold and
-0.658 V at ff_hot (from the waveforms that wake writes), so the OTA2 input
+0.658 V at ff_hot (from the waveforms of copies of those runs), so the OTA2 input
 common mode settles 12 mV below, 7 mV above and 46 mV below VCMI.
 
 The fix loads VCMO with leakage at ff_hot. The pfet of an off VREFP switch
@@ -365,7 +365,7 @@ so they are printed right after ``op``.
 int1_settle samples v1 as phase 2 begins to fall (90 % of VDD), not at its
 50 % crossing. At 50 % the top-plate switch is half open, and its charge
 injection would count as settling error (0.175 % at ff_hot). The figure is
-the worst over the steps against the bit, where |u - y| is 1.5 or 1.9. The
+the worst over the steps against the bit, where ``|u - y|`` is 1.5 or 1.9. The
 steps with the bit are 36 mV, and a shift of about 0.1 mV that moves with the
 time step reads 0.28 % of them, so their charge error is printed instead.
 
