@@ -11,10 +11,11 @@
 .param period      = 312.5n
 .param clock_delay = 20n
 
-* At the default tolerances the settling error read half its converged
-* value, so every tolerance is tightened tenfold. Design note 2.7 gives the
-* runs.
-.option klu reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15
+* reltol, vntol and chgtol are tightened tenfold from their defaults, at
+* which the settling error read half its converged value. abstol is raised
+* instead, because at ss_cold its default held Newton on picoampere currents
+* for five times the CPU. Design note 2.7 gives the runs.
+.option klu reltol=1e-4 abstol=1e-10 vntol=1e-7 chgtol=1e-15
 
 * ---------------------------------------------------------------- supplies
 Vdda    vdda    0       {vdd}
@@ -127,14 +128,17 @@ compose y_step values (-1) 1 (-1) 1 1 (-1) 1 (-1)
 
 * Settling error of the step integrated in cycle k:
 *   start   v1diff at the CK fall of cycle k, the end of its phase 1
-*   sampled v1diff as P2 starts to fall (90 % of VDD) after CK rise k+1,
-*           ahead of the kick that the opening switches give
+*   sampled v1diff at the end of the clock source's rising ramp for CK
+*           rise k+1, before P2 starts to fall (p2_lead_ns is the least
+*           lead), so ahead of the kick that the opening switches give
 *   final   v1diff at the CK fall of cycle k+1, with the charge held through
 *           the following phase 1
 *   error   100 |sampled - final| / |final - start|
-* Sampling at the middle of the P2 edge would catch the top-plate switch half
-* open, and its charge injection, which phase 1 settles again, would read as
-* a settling error. settle_error_pct is the worst error over the four steps
+* Sampling on the P2 edge itself would catch the top-plate switch starting
+* to open, and its charge injection, which phase 1 settles again, would read
+* as a settling error. The ramp's end is also a breakpoint, where the
+* simulator places a timepoint, so the sample needs no interpolation on a
+* moving node (design note 2.7). settle_error_pct is the worst error over the four steps
 * against the bit (|u - y| of 1.5 and 1.9), which slew. The steps with the
 * bit (|u - y| of 0.1 and 0.5) carry a hold shift of about 0.1 mV through
 * phase 1, which is no settling error but reads as 0.3 % of a 0.1 step, so
@@ -145,6 +149,7 @@ compose y_step values (-1) 1 (-1) 1 1 (-1) 1 (-1)
 * the whole tail current, taken at the |u - y| = 1.9 steps.
 let settle_error_pct = 0
 let slew_ns = 0
+let p2_lead_ns = 1e3
 let qerr = vector(8)
 let index = 0
 while index < 8
@@ -163,7 +168,14 @@ while index < 8
     quit 1
   end
   meas tran v_start   find v1diff at=$&start_time
-  meas tran v_sampled find v1diff at=$&p2_leave
+  let source_edge = 20n + (cycle + 1)*312.5n + 1n
+  if source_edge > p2_leave
+    echo "error: the clock source edge follows phase 2 in cycle $&cycle"
+    quit 1
+  end
+  let lead = (p2_leave - source_edge)*1e9
+  let p2_lead_ns = (lead lt p2_lead_ns) ? lead : p2_lead_ns
+  meas tran v_sampled find v1diff at=$&source_edge
   meas tran v_final   find v1diff at=$&end_time
   let step  = v_final - v_start
   let error = 100*abs(v_sampled - v_final)/abs(step)
@@ -199,7 +211,7 @@ let qerr_p09_bit1_fc = qerr[4]
 let qerr_m09_bit0_fc = qerr[5]
 let qerr_p05_bit1_fc = qerr[6]
 let qerr_m05_bit0_fc = qerr[7]
-print settle_error_pct slew_ns min_sum_v tail_v input_cm_v
+print settle_error_pct slew_ns min_sum_v tail_v input_cm_v p2_lead_ns
 print qerr_p09_bit0_fc qerr_m09_bit1_fc qerr_p05_bit0_fc qerr_m05_bit1_fc
 print qerr_p09_bit1_fc qerr_m09_bit0_fc qerr_p05_bit1_fc qerr_m05_bit0_fc
 .endc

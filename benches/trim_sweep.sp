@@ -23,12 +23,12 @@
 .param segment     = {8*period}
 .param start       = {clock_delay + 5*period}
 
-* The steps are a few hundred microvolts, so reltol is tightened from its
-* default of 1e-3. abstol is raised, because at ss_cold the default held
+* The steps are a few hundred microvolts, so reltol is tightened tenfold
+* from its default of 1e-3. abstol is raised, because at ss_cold the default held
 * Newton for 15 iterations a timepoint on picoampere currents, which carry
 * no charge that matters here. Design note 2.7 gives the run with every
 * tolerance below tightened tenfold.
-.option klu reltol=3e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-14
+.option klu reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-14
 
 * ---------------------------------------------------------------- codes
 *   segment  0   1   2   3   4   5   6   7   8   9   10   11

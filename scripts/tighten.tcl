@@ -32,7 +32,8 @@ command_line::main {
     set folder [file dirname $deck]
 
     # Every tolerance must be stated on one .option line, so that none is
-    # left at a default that the copy would not tighten.
+    # left at a default that the copy would not tighten. Relative includes
+    # become absolute, and template fields (@HEADER@) stay as they are.
     set lines {}
     set tightened 0
     foreach line [split [read_text $deck] \n] {
@@ -47,7 +48,7 @@ command_line::main {
                 regsub $pattern $line "$name=[format %.3g [expr {$value / $factor}]]" line
             }
         } elseif {[regexp -nocase {^(\s*\.include\s+)(\S+)(.*)$} $line -> head path tail]
-                  && [file pathtype $path] eq "relative"} {
+                  && [file pathtype $path] eq "relative" && ![string match @* $path]} {
             set line "$head[file normalize [file join $folder $path]]$tail"
         }
         lappend lines $line
