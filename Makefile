@@ -12,7 +12,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_PORTS := CLK EN GCLK PD PD_B RST RST_B DVALID
 
-.PHONY: all deps cells rtl demo test check-scripts signoff precision clean
+.PHONY: all deps cells rtl demo test check-scripts signoff precision records clean
 .DELETE_ON_ERROR:
 
 PACKAGES := tcl tcllib make patch rsync
@@ -81,27 +81,28 @@ signoff: all
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 # ---------------------------------------------------------------- studies
-# Once, outside CI: the first-integrator benches with every tolerance
-# tightened tenfold, for comparison with the figures of the signoff run.
-# signoff empties a bench's run folder for each run, so the runs go one
-# after another (about 90 minutes of CPU).
+# Once, outside CI. precision runs the first-integrator benches with every
+# tolerance tightened tenfold, and records runs the trim benches with 32
+# cycles in every segment, for comparison with the figures of signoff run.
 STUDIES := build/studies
 
-$(STUDIES)/%_tight.sp: benches/%.sp scripts/tighten.tcl
-	tclsh scripts/tighten.tcl -deck $< -out $@
+$(STUDIES)/%_tight.sp: benches/%.sp scripts/study_deck.tcl
+	tclsh scripts/study_deck.tcl -deck $< -out $@
+
+$(STUDIES)/%_long.sp: benches/%.sp scripts/study_deck.tcl
+	tclsh scripts/study_deck.tcl -deck $< -out $@ -factor 1 -cycles 32
 
 precision: all $(STUDIES)/trim_sweep_tight.sp $(STUDIES)/int1_settle_tight.sp $(STUDIES)/trim_point_tight.sp
-	@mkdir -p $(STUDIES)
-	@status=0; for corner in tt ss_cold ff_hot; do \
-	  for bench in int1_settle trim_sweep; do \
-	    signoff sim studies/precision.toml $${bench}_tight --corner $$corner \
-	      > $(STUDIES)/$${bench}_tight.$$corner.log 2>&1 || status=1; \
-	  done; \
-	done; \
+	signoff sim studies/precision.toml int1_settle_tight trim_sweep_tight \
+	  --corner tt,ss_cold,ff_hot -j 3 --out $(STUDIES)/precision
 	signoff sim studies/precision.toml trim_search_tight --corner tt --samples 2 --at temp=-40 \
-	  > $(STUDIES)/trim_search_tight.tt.log 2>&1 || status=1; \
-	grep -h "^int1_settle_tight\|^trim_sweep_tight\|^trim_search_tight" $(STUDIES)/*.log; \
-	exit $$status
+	  -j 2 --out $(STUDIES)/precision_search
+
+records: all $(STUDIES)/trim_sweep_long.sp $(STUDIES)/trim_point_long.sp
+	signoff sim studies/records.toml trim_sweep_long --corner tt,ss_cold,ff_hot -j 3 \
+	  --out $(STUDIES)/records
+	signoff sim studies/records.toml trim_search_long --corner tt --samples 2 --at temp=-40 \
+	  -j 2 --out $(STUDIES)/records_search
 
 clean:
 	rm -rf build/cells build/rtl build/signoff

@@ -52,10 +52,15 @@ save v(v1p) v(v1n)
 * keeps its sentinel and is counted.
 let high    = @VDD@
 let period  = 312.5n
-let segment = 8*period
-let weight_segment = 4*period
+let cycles  = 8
+let weight_cycles  = 4
+let segment = cycles*period
+let weight_segment = weight_cycles*period
 let start   = 50n + 5*period
 let first   = start + period/2 - 15n
+let stop_code0   = start + segment + period/2
+let stop_weights = start + 5*weight_segment + period/2
+let stop_checks  = start + 2*segment + period/2
 
 * Pin k changes 20 + 3k ns into a segment, in phase 1. Edges that should
 * coincide but come from different arithmetic stop the transient (timestep
@@ -96,7 +101,7 @@ set failures = 0
 
 * ---------------------------------------------------------------- code 0 at 27 C
 option temp=27
-tran 2n 4.26875u
+tran 2n $&stop_code0
 let v1diff  = v(v1p) - v(v1n)
 let level_start = 1e3
 let level_end   = 1e3
@@ -104,7 +109,7 @@ let t_end = first + segment
 meas tran level_start find v1diff at=$&first > /dev/null
 meas tran level_end   find v1diff at=$&t_end > /dev/null
 let failures = $failures + ((level_start gt 10) | (level_end gt 10))
-let offset_27c_mv = (level_end - level_start)*5/8*1000
+let offset_27c_mv = (level_end - level_start)*5/cycles*1000
 set failures = $&failures
 set offset_27c_mv = $&offset_27c_mv
 
@@ -118,7 +123,7 @@ alter @Vtrim2[pwl] = [ 0 $&high $&weight_on2 $&high $&weight_up2 0 $&weight_off2
 alter @Vtrim3[pwl] = [ 0 $&high $&weight_on3 $&high $&weight_up3 0 $&weight_off3 0 $&weight_end3 $&high ]
 alter @Vtrim4[pwl] = [ 0 $&high $&weight_on4 $&high $&weight_up4 0 $&weight_off4 0 $&weight_end4 $&high ]
 alter @Vtrim5[pwl] = [ 0 $&sign_level 1 $&sign_level ]
-tran 2n 8.01875u
+tran 2n $&stop_weights
 let v1diff  = v(v1p) - v(v1n)
 let offset  = $offset_27c_mv
 let failures = $failures
@@ -132,7 +137,7 @@ while bit lt 5
   meas tran level_start find v1diff at=$&t_start > /dev/null
   meas tran level_end   find v1diff at=$&t_end   > /dev/null
   let failures = failures + ((level_start gt 10) | (level_end gt 10))
-  let shifted  = (level_end - level_start)*5/4*1000
+  let shifted  = (level_end - level_start)*5/weight_cycles*1000
   let weights[bit] = (offset gt 0) ? offset - shifted : shifted - offset
   let bit = bit + 1
 end
@@ -175,7 +180,7 @@ alter @Vtrim5[pwl] = [ 0 $&high $&chosen_on5 $&high $&chosen_up5 $&level5 ]
 set trim_word = $&trim_word
 set failures  = $&failures
 option temp=@ROW_TEMP@
-tran 2n 6.76875u
+tran 2n $&stop_checks
 let v1diff   = v(v1p) - v(v1n)
 let failures = $failures
 let offsets  = vector(2)*0
@@ -188,7 +193,7 @@ while index lt 2
   meas tran level_start find v1diff at=$&t_start > /dev/null
   meas tran level_end   find v1diff at=$&t_end   > /dev/null
   let failures = failures + ((level_start gt 10) | (level_end gt 10))
-  let offsets[index] = (level_end - level_start)*5/8*1000
+  let offsets[index] = (level_end - level_start)*5/cycles*1000
   let index = index + 1
 end
 let offset_untrimmed_mv = offsets[0]

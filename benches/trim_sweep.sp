@@ -20,7 +20,8 @@
 * alternate, so v1 stays within one segment's drift of zero.
 .param period      = 312.5n
 .param clock_delay = 50n
-.param segment     = {8*period}
+.param cycles      = 8
+.param segment     = {cycles*period}
 .param start       = {clock_delay + 5*period}
 
 * The steps are a few hundred microvolts, so reltol is tightened tenfold
@@ -50,16 +51,18 @@ Xfixture reset_source trim_source0 trim_source1 trim_source2 trim_source3 trim_s
 .ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(xfixture.xint1.xota.ctrl)={0.4*vdd}
 
 * ---------------------------------------------------------------- measurement
-* Vos = delta(v1) Ci1 / (8 Cs1), with v1 taken 15 ns before the end of
+* Vos = delta(v1) Ci1 / (cycles Cs1), with v1 taken 15 ns before the end of
 * phase 1. A failed measure keeps its sentinel and is counted.
 .control
 save v(v1p) v(v1n)
-tran 2n 31.76875u
+let period   = 312.5n
+let cycles   = 8
+let segment  = cycles*period
+let first    = 50n + 5*period + period/2 - 15n
+let stop     = first + 12*segment + 15n
+tran 2n $&stop
 let v1diff = v(v1p) - v(v1n)
 
-let period   = 312.5n
-let segment  = 8*period
-let first    = 50n + 5*period + period/2 - 15n
 let measured = vector(12)*0
 let failures = 0
 
@@ -74,7 +77,7 @@ while index lt 12
   if (level_start gt 10) | (level_end gt 10)
     let failures = failures + 1
   end
-  let measured[index] = (level_end - level_start)*5/8*1000
+  let measured[index] = (level_end - level_start)*5/cycles*1000
   let index = index + 1
 end
 
