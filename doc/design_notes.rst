@@ -372,8 +372,159 @@ time step reads 0.28 % of them, so their charge error is printed instead.
 2.6 Trim sweep length
 ---------------------
 
-trim_sweep with 32 measured cycles a code, 2312 cycles in all, ran for over
-70 minutes at ss_cold. The bench now measures 16 cycles a code, still an even
-count with eight of each DAC bit. That halves the run, but at ss_cold it
-still did not finish within its 60-minute limit in the signoff run of
-2026-12-22, so the trim rows stand in signoff/pending there.
+trim_sweep first swept all 63 codes with 32 measured cycles each, 2312
+cycles in all, and ran for over 70 minutes at ss_cold. With 16 cycles a code
+it still did not finish within its 60-minute limit at ss_cold in the signoff
+run of 2026-12-22. The trim DAC is binary-weighted, so the bench now
+measures +0, -0 and each weight of either sign, and builds every other code
+by superposition. Each of the 12 segments holds 8 cycles after one reset of
+4 cycles, with the OTA1 outputs and CMFB control started near balance by
+.ic, which leaves 101 cycles a corner. The signs alternate from segment to
+segment, so v1 stays within one segment's drift (19 mV at code 16) of zero.
+Without that order v1 reached 75 mV, and the finite gain of OTA1 moved the
+offsets by up to 0.03 mV. trim_search measures code 0 and the chosen code
+over 8 cycles and each weight over 4, since a weight is a shift of 0.7 mV
+to 11.5 mV, which leaves 59 cycles a point.
+
+``make records`` runs both benches once with 32 cycles in every segment,
+through studies/records.toml. The table compares those long records with
+the benches' own records (``signoff sim signoff/onasigma.toml BENCH``).
+Every figure moved by less than 0.06 mV, against a trim step of 0.72 mV
+and a margin of at least 0.26 mV to its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Bench record
+     - 32 cycles
+   * - trim_step_max_mv
+     - tt, ss_cold, ff_hot
+     - 0.7384, 0.7363, 0.7223
+     - 0.7294, 0.7293, 0.7197
+   * - trim_step_min_mv
+     - tt, ss_cold, ff_hot
+     - 0.7159, 0.7195, 0.7111
+     - 0.7175, 0.7236, 0.7092
+   * - trim_pos_mv
+     - tt, ss_cold, ff_hot
+     - 22.336, 22.474, 22.092
+     - 22.316, 22.457, 22.041
+   * - trim_neg_mv
+     - tt, ss_cold, ff_hot
+     - 22.342, 22.471, 22.112
+     - 22.381, 22.502, 22.172
+   * - offset_trimmed_mv, samples 1 and 2
+     - tt, -40 C
+     - 0.4634, 0.1697
+     - 0.4470, 0.1594
+   * - offset_untrimmed_mv, samples 1 and 2
+     - tt, -40 C
+     - -4.081, 0.890
+     - -4.067, 0.885
+
+2.7 Figures against the simulator's error
+-----------------------------------------
+
+Each bench whose figure is a small difference of node voltages states
+reltol, abstol, vntol and chgtol on one line, and ``make precision`` runs it
+again with all four divided by ten (scripts/study_deck.tcl writes the
+copies). The figure must move by less than a tenth of its margin to the
+limit. The table gives both runs, each made with
+``signoff sim signoff/onasigma.toml BENCH --corner X`` and
+``signoff sim studies/precision.toml BENCH_tight --corner X`` on the
+schematic, trim_search with ``--samples 2 --at temp=-40``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Bench tolerances
+     - Tenfold tighter
+     - Moved
+     - Tenth of margin
+   * - trim_step_max_mv
+     - tt
+     - 0.7384
+     - 0.7244
+     - 0.014
+     - 0.026
+   * - trim_step_max_mv
+     - ss_cold
+     - 0.7363
+     - 0.7264
+     - 0.010
+     - 0.026
+   * - trim_step_max_mv
+     - ff_hot
+     - 0.7223
+     - 0.7193
+     - 0.003
+     - 0.028
+   * - trim_step_min_mv
+     - tt
+     - 0.7159
+     - 0.7199
+     - 0.004
+     - 0.072
+   * - trim_step_min_mv
+     - ss_cold
+     - 0.7195
+     - 0.7249
+     - 0.005
+     - 0.072
+   * - trim_step_min_mv
+     - ff_hot
+     - 0.7111
+     - 0.7109
+     - 0.000
+     - 0.071
+   * - settle_error_pct
+     - tt
+     - 0.0366
+     - 0.0371
+     - 0.0005
+     - 0.0063
+   * - settle_error_pct
+     - ss_cold
+     - 0.0474
+     - 0.0477
+     - 0.0003
+     - 0.0053
+   * - settle_error_pct
+     - ff_hot
+     - 0.0347
+     - 0.0352
+     - 0.0005
+     - 0.0065
+   * - offset_trimmed_mv, sample 1
+     - tt, -40 C
+     - 0.4634
+     - 0.4758
+     - 0.012
+     - 0.104
+   * - offset_trimmed_mv, sample 2
+     - tt, -40 C
+     - 0.1697
+     - 0.1402
+     - 0.030
+     - 0.133
+
+Three settings were needed to get there. trim_sweep at reltol 3e-4 moved its
+largest step by 0.023 mV at ss_cold (0.7498 mV against 0.7266 mV), against a
+tenth of margin of 0.025 mV, so it runs at 1e-4. int1_settle at the default
+reltol of 1e-3 read 0.034 % at tt and 0.066 % at 1e-4. It then still moved
+by 0.003 % at ss_cold between 3e-5 and 3e-6, because it sampled v1 where
+phase 2 crosses 90 % of VDD, an interpolated point on a moving edge. It now
+samples at the end of the clock source's rising ramp, a breakpoint where the
+simulator places a timepoint, 1.1 ns (ff_hot) to 3.4 ns (ss_cold) before
+phase 2 starts to fall, and reads 0.047 % at ss_cold. The figure is lower
+than before, because the old sample already held the start of the kick of
+the opening switches. At the default abstol of 1 pA, Newton needed about
+15 iterations a timepoint at ss_cold in the first-integrator benches, on
+currents that carry no charge that matters here. An abstol of 0.1 nA cut the
+iterations by a third and int1_settle's CPU at ss_cold by a factor of five,
+and moved no figure by more than the run-to-run scatter of the tolerances
+(0.02 mV on a trim weight, 0.001 % on the settling error).
