@@ -7,6 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_TT    := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
+HD_VLOG  := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
 
 CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -20,7 +21,7 @@ PACKAGES := tcl tcllib make patch rsync
 all: deps cells rtl
 
 # ---------------------------------------------------------------- packages
-# ngspice, xschem, yosys and signoff come with the machine; the Debian
+# ngspice, xschem, yosys, iverilog and signoff come with the machine; the Debian
 # packages below are installed where they are missing.
 deps:
 	@missing=$$(for package in $(PACKAGES); do \
@@ -28,7 +29,7 @@ deps:
 	if [ -n "$$missing" ]; then \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive \
 	  apt-get install -y -qq --no-install-recommends $$missing; fi
-	@for tool in ngspice xschem yosys signoff; do \
+	@for tool in ngspice xschem yosys iverilog signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 
 # ---------------------------------------------------------------- leaf cells
@@ -41,7 +42,7 @@ build/cells/%.spice: cells/%.sch
 	@test -s $@
 
 # ---------------------------------------------------------------- sequencer
-rtl: build/rtl/sequencer.spice
+rtl: build/rtl/sequencer.spice build/rtl/sequencer_cosim.spice build/rtl/sequencer_logic.vvp
 
 build/rtl/sequencer.json: rtl/sequencer.sv
 	@mkdir -p build/rtl
@@ -62,6 +63,19 @@ build/rtl/sequencer.json: rtl/sequencer.sv
 build/rtl/sequencer.spice: build/rtl/sequencer.json scripts/netlist_spice.tcl
 	tclsh scripts/netlist_spice.tcl -json $< -cells $(HD_SPICE) -top sequencer \
 	  -ports "$(SEQUENCER_PORTS)" -out $@
+
+# The conversion benches run the flip-flops and their logic in Icarus. The
+# clock gates and the cells that drive the ports stay kit transistors.
+build/rtl/sequencer_cosim.spice build/rtl/sequencer_logic.v &: build/rtl/sequencer.json scripts/netlist_spice.tcl
+	tclsh scripts/netlist_spice.tcl -json $< -cells $(HD_SPICE) -top sequencer \
+	  -ports "$(SEQUENCER_PORTS)" -out build/rtl/sequencer_cosim.spice \
+	  -logic build/rtl/sequencer_logic.v -vvp '$$ROOT/build/rtl/sequencer_logic.vvp' \
+	  -keep sky130_fd_sc_hd__dlclkp_1 -liberty $(HD_TT)
+
+# Flip-flops switch 1 ps after the clock, which only orders events in Icarus.
+# d_cosim adds the clock-to-output delay.
+build/rtl/sequencer_logic.vvp: build/rtl/sequencer_logic.v
+	iverilog -g2005 -DFUNCTIONAL -DUNIT_DELAY=#0.001 -s sequencer_logic -o $@ $(HD_VLOG) $<
 
 # ---------------------------------------------------------------- main job
 # The whole modulator converting a sine at the typical corner.
