@@ -3,6 +3,10 @@
 
 .include whole_circuit.spice
 
+* The sequencer's flip-flops and their logic run event-driven in Icarus
+* (d_cosim). Its clock gates and output cells stay kit transistors.
+.include ../build/rtl/sequencer_cosim.spice
+
 * ---------------------------------------------------------------- stimulus
 * EN rises at 0.3 us and DVALID about 21 cycles later. The record then holds
 * 640 cycles, one period of the sine.

@@ -3,6 +3,9 @@
 
 .include whole_circuit.spice
 
+* The sequencer as kit cells at transistor level, for its timing and leakage
+.include ../build/rtl/sequencer.spice
+
 * ---------------------------------------------------------------- stimulus
 * EN high from 0.3 us for 40 cycles, then low for 20 cycles with CLK running
 * and the bias reference left on. The input sits at half of full scale.

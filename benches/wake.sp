@@ -3,6 +3,9 @@
 
 .include whole_circuit.spice
 
+* The sequencer as kit cells at transistor level, for its timing and leakage
+.include ../build/rtl/sequencer.spice
+
 * ---------------------------------------------------------------- stimulus
 * Zero differential input, EN rising at 0.3 us, 130 cycles in all
 Ven   en_source 0 pwl(0 0 300n 0 301n {vdd})

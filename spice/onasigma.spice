@@ -5,12 +5,12 @@
 .include int1.spice
 .include int2.spice
 .include adder.spice
-.include ../build/rtl/sequencer.spice
 
 .subckt onasigma VDDA VSSA VDDD VSSD VREFP VREFN IBIAS INP INN CLK EN
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT DVALID
 
 * ---------------------------------------------------------------- control
+* Each bench includes the sequencer netlist that it needs.
 Xsequencer CLK EN GCLK PD PDB RST RSTB DVALID VDDD VSSD sequencer
 Xbias      VDDA VSSA IBIAS PD PDB VBP VCP VCN VBN VCMI VCMO bias
 Xclkgen    VDDD VSSD GCLK P1 P1B P1D P1DB P2 P2B P2D P2DB clkgen
