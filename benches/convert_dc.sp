@@ -8,11 +8,14 @@
 .include ../build/rtl/sequencer_cosim.spice
 
 * ---------------------------------------------------------------- stimulus
-* EN rises at 0.3 us. DVALID follows about 21 cycles later, and the input
-* steps from -0.5 to +0.5 of full scale 340 cycles after EN.
+* EN rises at 0.3 us and DVALID in clock cycle 22, which begins at 6.9 us.
+* The input steps from -0.5 to +0.5 of full scale 33 ns before cycle 342
+* begins, between two of the falling edges at which convert.tcl samples it.
+* Each level then gives 64 settling and 256 measured cycles, and the run ends
+* once cycle 662 is complete.
 Ven  en_source 0 pwl(0 0 300n 0 301n {vdd})
 
-.param step_time = 106.55u
+.param step_time = 106.8625u
 Vsrcp srcp 0 pwl(0 {0.5*vdd - 0.25*vdd} {step_time} {0.5*vdd - 0.25*vdd}
 +                {step_time + 1n} {0.5*vdd + 0.25*vdd})
 Vsrcn srcn 0 pwl(0 {0.5*vdd + 0.25*vdd} {step_time} {0.5*vdd + 0.25*vdd}
@@ -21,7 +24,7 @@ Vsrcn srcn 0 pwl(0 {0.5*vdd + 0.25*vdd} {step_time} {0.5*vdd + 0.25*vdd}
 * ---------------------------------------------------------------- run
 .control
 save v(clk) v(dout) v(dvalid) v(vrefp) v(srcp) v(srcn)
-tran 5n 207.2u
+tran 5n 207.22u
 set wr_singlescale
 set wr_vecnames
 wrdata convert.dat v(clk) v(dout) v(dvalid) v(vrefp) v(srcp) v(srcn)
