@@ -22,8 +22,14 @@ Vsrcn srcn 0 pwl(0 {0.5*vdd + 0.25*vdd} {step_time} {0.5*vdd + 0.25*vdd}
 +                {step_time + 1n} {0.5*vdd - 0.25*vdd})
 
 * ---------------------------------------------------------------- run
+* The d_cosim bridges make ngspice lower trtol to 1 unless xtrtol is set,
+* which doubles the timepoints. Gear stays, because the trapezoidal rule rang
+* on DOUT at a truncation-error factor of 15 and gave another bitstream at 7.
+* Gear at 10 keeps DVALID's cycle and the kit-cell run's bits for about 100
+* cycles at tt, and 15 does not.
 .control
 save v(clk) v(dout) v(dvalid) v(vrefp) v(srcp) v(srcn)
+set xtrtol=10
 tran 5n 207.22u
 set wr_singlescale
 set wr_vecnames

@@ -10,7 +10,8 @@
 * step the trapezoidal rule rings on them and flips a master latch, so the
 * sequencer loses or gains a count (at ff_hot even with chgtol=1e-16 and
 * xmu=0.3). Gear does not ring. A truncation-error factor above the default
-* brings the slips back, so it stays at 7.
+* brings the slips back, so it stays at 7. The conversion benches run the
+* flip-flops in Icarus and set their own factor.
 .options klu method=gear
 
 .param period      = 312.5n
