@@ -13,7 +13,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_PORTS := CLK EN GCLK PD PD_B RST RST_B DVALID
 
-.PHONY: all deps cells rtl demo test check-scripts signoff precision records clean
+.PHONY: all deps cells rtl demo test check-scripts signoff precision records times clean
 .DELETE_ON_ERROR:
 
 PACKAGES := tcl tcllib make patch rsync
@@ -117,6 +117,10 @@ records: all $(STUDIES)/trim_sweep_long.sp $(STUDIES)/trim_point_long.sp
 	  --out $(STUDIES)/records
 	signoff sim studies/records.toml trim_search_long --corner tt --samples 2 --at temp=-40 \
 	  -j 2 --out $(STUDIES)/records_search
+
+# CPU time of every bench at every corner, for the CI time table
+times: all
+	bash scripts/bench_times.sh 4
 
 clean:
 	rm -rf build/cells build/rtl build/signoff

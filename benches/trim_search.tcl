@@ -15,6 +15,7 @@ package require Tcl 8.6
 set bench_folder [file dirname [file normalize [info script]]]
 set root         [file dirname $bench_folder]
 source [file join $root scripts command_line.tcl]
+source [file join $root scripts command_bench.tcl]
 
 # First-integrator cycles of one point: three transients of 5 cycles of reset
 # and release, three segments of 8 cycles and five of 4.
@@ -38,127 +39,46 @@ proc pin_word {fullscale offset weights} {
     set channel [open search.txt w]
     puts $channel $output
     close $channel
-    set figures [figures $output]
-    foreach name {sign magnitude} {
-        if {![dict exists $figures $name]} {
-            command_line::fail "trim search printed no $name"
-        }
-    }
+    set figures [bench::figures $output]
+    bench::require $figures {sign magnitude} "the trim search"
     return [expr {32*[dict get $figures sign] + [dict get $figures magnitude]}]
-}
-
-# ------------------------------------------------------------------------------
-#  Reading results
-# ------------------------------------------------------------------------------
-
-proc figures {text} {
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![command_line::is_finite $value]} {
-                command_line::fail "$name came out as '$value'"
-            }
-            dict set found $name $value
-        }
-    }
-    return $found
-}
-
-proc read_file {path} {
-    if {![file readable $path]} {
-        command_line::fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# CPU seconds of the children that this process has waited for. The fields
-# after the command name start at field 3, so cutime (16) and cstime (17) sit
-# at indices 13 and 14.
-proc children_cpu {} {
-    set stat   [read_file /proc/self/stat]
-    set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
-    set ticks  [exec getconf CLK_TCK]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
 }
 
 # ------------------------------------------------------------------------------
 #  Point
 # ------------------------------------------------------------------------------
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        command_line::fail "$name is not set; run this bench through signoff"
-    }
-    return $::env($name)
-}
-
 proc run_point {template} {
     global root bench_folder cycles note
 
-    set folder    [environment SIGNOFF_DIR]
-    set header    [environment SIGNOFF_HEADER]
-    set netlist   [environment SIGNOFF_NETLIST]
-    set row_temp  [command_line::real [environment SIGNOFF_TEMP] SIGNOFF_TEMP]
-    set vdd       [command_line::positive_real [environment SIGNOFF_VDD] SIGNOFF_VDD]
+    set folder    [bench::environment SIGNOFF_DIR]
+    set header    [bench::environment SIGNOFF_HEADER]
+    set netlist   [bench::environment SIGNOFF_NETLIST]
+    set row_temp  [command_line::real [bench::environment SIGNOFF_TEMP] SIGNOFF_TEMP]
+    set vdd       [command_line::positive_real [bench::environment SIGNOFF_VDD] SIGNOFF_VDD]
     set fullscale [expr {1000.0*$vdd}]
 
     # Deck from the template
-    set deck [string map [list \
-        @HEADER@    $header \
-        @NETLIST@   $netlist \
-        @ROOT@      $root \
-        @VDD@       $vdd \
-        @FULLSCALE@ $fullscale \
-        @ROW_TEMP@  $row_temp] [read_file $template]]
-    if {[regexp {@[A-Z_]+@} $deck field]} {
-        command_line::fail "template field $field left unfilled"
-    }
-    set channel [open [file join $folder trim_point.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-
-    # ngspice reads .spiceinit from its working folder before the deck
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-    close $channel
+    bench::write_file [file join $folder trim_point.sp] [bench::fill [bench::read_file $template] \
+        [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @VDD@ $vdd \
+             @FULLSCALE@ $fullscale @ROW_TEMP@ $row_temp]]
     file delete -force [file join $folder search.txt]
 
     # Simulation
-    set cpu_before [children_cpu]
-    cd $folder
-    set status [catch {exec ngspice -b trim_point.sp > trim_point.log 2>@1} message]
-    set cpu [expr {[children_cpu] - $cpu_before}]
-    set log [read_file trim_point.log]
-    if {$status} {
-        command_line::fail "ngspice failed ($message), see $folder/trim_point.log"
-    }
-    foreach pattern {{^Error} {aborted} {[Tt]imestep too small} {singular matrix}} {
-        if {[regexp -line -- $pattern $log line]} {
-            command_line::fail "ngspice reported '$line', see $folder/trim_point.log"
-        }
-    }
+    set cpu_before [bench::children_cpu]
+    set log [bench::ngspice $folder trim_point.sp]
+    set cpu [expr {[bench::children_cpu] - $cpu_before}]
 
     # Figures of the deck and the search
-    set deck_figures [figures $log]
-    set names {measure_failures offset_27c_mv weight1_mv weight2_mv weight4_mv
-        weight8_mv weight16_mv trim_word offset_untrimmed_mv offset_trimmed_mv}
-    foreach name $names {
-        if {![dict exists $deck_figures $name]} {
-            command_line::fail "the deck printed no $name, see $folder/trim_point.log"
-        }
-    }
+    set deck_figures [bench::figures $log]
+    bench::require $deck_figures {measure_failures offset_27c_mv weight1_mv weight2_mv
+        weight4_mv weight8_mv weight16_mv trim_word offset_untrimmed_mv offset_trimmed_mv} \
+        "the deck ($folder/trim_point.log)"
     if {[dict get $deck_figures measure_failures] != 0} {
         command_line::fail "[dict get $deck_figures measure_failures] measures failed"
     }
-    set search_figures [figures [read_file search.txt]]
-    foreach name {code sign magnitude predicted_mv} {
-        if {![dict exists $search_figures $name]} {
-            command_line::fail "search.txt holds no $name"
-        }
-    }
+    set search_figures [bench::figures [bench::read_file [file join $folder search.txt]]]
+    bench::require $search_figures {code sign magnitude predicted_mv} search.txt
     set word [expr {32*[dict get $search_figures sign] + [dict get $search_figures magnitude]}]
     if {$word != [dict get $deck_figures trim_word]} {
         command_line::fail "the deck applied TRIM\[5:0\] = [dict get $deck_figures trim_word],\

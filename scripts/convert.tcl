@@ -7,7 +7,7 @@ package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] command_line.tcl]
 
-set usage "convert.tcl -mode sine|dc DATAFILE"
+set usage "convert.tcl -mode sine|dc DATAFILE ?DATAFILE ...?"
 
 set columns        {time v(clk) v(dout) v(dvalid) v(vrefp) v(srcp) v(srcn)}
 set decimation     32
@@ -248,14 +248,24 @@ proc mean {values first count} {
 #  Modes
 # ------------------------------------------------------------------------------
 
-proc sine_figures {bits inputs path} {
+# Each record is a list {bits inputs path}, decimated on its own, because
+# records from separate runs do not join.
+proc sine_figures {records} {
     global minimum_outputs
-    set count [llength $bits]
-    set decimated_bits   [sinc3 $bits 0 $count]
-    set decimated_inputs [sinc3 $inputs 0 $count]
+    set count 0
+    set decimated_bits   {}
+    set decimated_inputs {}
+    foreach record $records {
+        lassign $record bits inputs path
+        set cycles [llength $bits]
+        lappend decimated_bits   {*}[sinc3 $bits 0 $cycles]
+        lappend decimated_inputs {*}[sinc3 $inputs 0 $cycles]
+        incr count $cycles
+    }
     if {[llength $decimated_bits] < $minimum_outputs} {
-        command_line::fail "$path gives [llength $decimated_bits] decimated outputs\
-            from $count cycles, $minimum_outputs are needed"
+        command_line::fail "[join [lmap record $records {lindex $record 2}] {, }] give\
+            [llength $decimated_bits] decimated outputs from $count cycles,\
+            $minimum_outputs are needed"
     }
     set sum 0.0
     foreach bit $decimated_bits input $decimated_inputs {
@@ -265,24 +275,35 @@ proc sine_figures {bits inputs path} {
     return [list sine_error_pct %.4f [expr {100.0 * $rms}] sine_cycles %d $count]
 }
 
-proc dc_figures {bits inputs path} {
+# Each record is a list {bits inputs path}. The two levels may come from one
+# record or one from each of two.
+proc dc_figures {records} {
     global minimum_outputs settle_cycles level_step
 
-    # Split at the level change
-    set starts {0}
-    for {set i 1} {$i < [llength $inputs]} {incr i} {
-        if {abs([lindex $inputs $i] - [lindex $inputs $i-1]) > $level_step} {
-            lappend starts $i
+    # Split at each level change
+    set pieces {}
+    foreach record $records {
+        lassign $record bits inputs path
+        set starts {0}
+        for {set i 1} {$i < [llength $inputs]} {incr i} {
+            if {abs([lindex $inputs $i] - [lindex $inputs $i-1]) > $level_step} {
+                lappend starts $i
+            }
+        }
+        lappend starts [llength $inputs]
+        foreach start [lrange $starts 0 end-1] end [lrange $starts 1 end] {
+            lappend pieces [list $bits $inputs $path $start $end]
         }
     }
-    if {[llength $starts] != 2} {
-        command_line::fail "$path: the input holds [llength $starts] level(s) after DVALID, 2 are needed"
+    if {[llength $pieces] != 2} {
+        set names [join [lmap record $records {lindex $record 2}] {, }]
+        command_line::fail "$names: the input holds [llength $pieces] level(s) after DVALID, 2 are needed"
     }
-    lappend starts [llength $inputs]
 
     # Each level after settling
     set levels {}
-    foreach start [lrange $starts 0 1] end [lrange $starts 1 2] {
+    foreach piece $pieces {
+        lassign $piece bits inputs path start end
         set first [expr {$start + $settle_cycles}]
         set count [expr {$end - $first}]
         set decimated_bits   [sinc3 $bits $first [expr {max($count, 0)}]]
@@ -296,7 +317,7 @@ proc dc_figures {bits inputs path} {
             set worst [expr {max($worst, abs($bit - $input))}]
         }
         set level [mean $inputs $first $count]
-        lappend levels [list $level $worst [expr {[mean $bits $first $count] - $level}]]
+        lappend levels [list $level $worst [expr {[mean $bits $first $count] - $level}] $count]
     }
     set levels [lsort -real -index 0 $levels]
     lassign $levels low high
@@ -306,7 +327,8 @@ proc dc_figures {bits inputs path} {
         dc_mean_error_low_pct  %.4f [expr {100.0 * [lindex $low 2]}] \
         dc_mean_error_high_pct %.4f [expr {100.0 * [lindex $high 2]}] \
         dc_level_low           %.5f [lindex $low 0] \
-        dc_level_high          %.5f [lindex $high 0]]
+        dc_level_high          %.5f [lindex $high 0] \
+        dc_cycles              %d   [expr {min([lindex $low 3], [lindex $high 3])}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -319,12 +341,18 @@ command_line::main {
     if {$mode ni {sine dc}} {
         command_line::fail "-mode must be sine or dc, not '$mode'\nusage: $usage"
     }
-    if {[llength $positional] != 1} {
-        command_line::fail "expected one data file\nusage: $usage"
+    if {[llength $positional] < 1} {
+        command_line::fail "expected a data file\nusage: $usage"
     }
-    set path [lindex $positional 0]
 
-    set table [read_table $path]
-    lassign [paired_cycles $table $path] bits inputs
-    command_line::print_figures [${mode}_figures $bits $inputs $path]
+    if {[llength [lsort -unique $positional]] != [llength $positional]} {
+        command_line::fail "a data file is given twice\nusage: $usage"
+    }
+
+    set records {}
+    foreach path $positional {
+        lassign [paired_cycles [read_table $path] $path] bits inputs
+        lappend records [list $bits $inputs $path]
+    }
+    command_line::print_figures [${mode}_figures $records]
 }

@@ -5,3 +5,6 @@ near {$dc(dc_mean_error_low_pct)}  1.0   1e-3
 near {$dc(dc_mean_error_high_pct)} 3.0   1e-3
 near {$dc(dc_level_low)}           -0.51 1e-5
 near {$dc(dc_level_high)}          0.47  1e-5
+
+# Levels of 256 cycles leave 192 after the 64 settling cycles.
+equal {$dc(dc_cycles)} 192

@@ -246,3 +246,22 @@ foreach line $short_lines {
     lappend undecided " [join $values {  }] "
 }
 write_lines dout_undecided.dat [list $header {*}$undecided]
+
+# ------------------------------------------------------------------------------
+#  Records from separate runs
+# ------------------------------------------------------------------------------
+
+# The two levels of dc_low_first_high_worse, each in a record of its own
+proc dc_single {name reference level} {
+    lassign $level bits inputs
+    write_record $name $reference [concat [idle_cycles 5] [paired $bits $inputs $inputs]]
+}
+dc_single dc_split_low.dat  1.71 [level $minus_half -0.51]
+dc_single dc_split_high.dat 1.71 [level $plus_half 0.47]
+
+# Two halves of 128 cycles, two decimated outputs each: an error of 10
+# percent in the first and 20 percent in the second
+write_record sine_split_first.dat 1.8 [concat [idle_cycles 6] \
+    [paired [pattern $plus_half 128] [lrepeat 128 0.4] [lrepeat 128 -0.4]]]
+write_record sine_split_second.dat 1.8 [concat [idle_cycles 6] \
+    [paired [pattern $plus_half 128] [lrepeat 128 0.3] [lrepeat 128 -0.3]]]
