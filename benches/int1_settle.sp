@@ -38,27 +38,35 @@ xbias   vdda vssa ibias pd pdb vbp vcp vcn vbn vcmi vcmo bias
 * ---------------------------------------------------------------- input
 * Cycle k samples u(k) in its phase 1 and integrates with bit y(k) in its
 * phase 2. Cycles 0 and 1 are in reset. The steps after reset are
-*   cycle  2    3    4    5    6    7    8    9
-*   u     +0.9 -0.9 +0.5 -0.5 +0.9 -0.9 +0.5 -0.5
-*   y     -1   +1   -1   +1   +1   -1   +1   -1
-* so v1 returns to zero every second cycle. The input moves in the middle of
-* phase 2 of the cycle before.
+*   cycle   2     3     4     5     6     7     8     9    10    11    12    13
+*   u     +0.9 -0.55 -0.9  -0.9  +0.1  +0.9  +0.5  -0.5  +0.9  -0.9  +0.5  -0.5
+*   y     -1    -1    +1    +1    +1    -1    -1    +1    +1    -1    +1    -1
+* and v1 ends each cycle at 0.2 (u - y) of full scale more, at +0.47 after
+* cycle 3 and -0.47 after cycle 6, the loop's peaks, before the worst steps
+* of cycles 4 and 7. The input moves in the middle of phase 2 of the cycle
+* before.
 Vinp    inp_src 0 pwl(0 {vdd/2 + 0.45*vdd}
-+       {clock_delay + 2.75*period} {vdd/2 + 0.45*vdd} {clock_delay + 2.75*period + 2n} {vdd/2 - 0.45*vdd}
-+       {clock_delay + 3.75*period} {vdd/2 - 0.45*vdd} {clock_delay + 3.75*period + 2n} {vdd/2 + 0.25*vdd}
-+       {clock_delay + 4.75*period} {vdd/2 + 0.25*vdd} {clock_delay + 4.75*period + 2n} {vdd/2 - 0.25*vdd}
-+       {clock_delay + 5.75*period} {vdd/2 - 0.25*vdd} {clock_delay + 5.75*period + 2n} {vdd/2 + 0.45*vdd}
-+       {clock_delay + 6.75*period} {vdd/2 + 0.45*vdd} {clock_delay + 6.75*period + 2n} {vdd/2 - 0.45*vdd}
-+       {clock_delay + 7.75*period} {vdd/2 - 0.45*vdd} {clock_delay + 7.75*period + 2n} {vdd/2 + 0.25*vdd}
-+       {clock_delay + 8.75*period} {vdd/2 + 0.25*vdd} {clock_delay + 8.75*period + 2n} {vdd/2 - 0.25*vdd})
++       {clock_delay + 2.75*period} {vdd/2 + 0.45*vdd} {clock_delay + 2.75*period + 2n} {vdd/2 - 0.275*vdd}
++       {clock_delay + 3.75*period} {vdd/2 - 0.275*vdd} {clock_delay + 3.75*period + 2n} {vdd/2 - 0.45*vdd}
++       {clock_delay + 5.75*period} {vdd/2 - 0.45*vdd} {clock_delay + 5.75*period + 2n} {vdd/2 + 0.05*vdd}
++       {clock_delay + 6.75*period} {vdd/2 + 0.05*vdd} {clock_delay + 6.75*period + 2n} {vdd/2 + 0.45*vdd}
++       {clock_delay + 7.75*period} {vdd/2 + 0.45*vdd} {clock_delay + 7.75*period + 2n} {vdd/2 + 0.25*vdd}
++       {clock_delay + 8.75*period} {vdd/2 + 0.25*vdd} {clock_delay + 8.75*period + 2n} {vdd/2 - 0.25*vdd}
++       {clock_delay + 9.75*period} {vdd/2 - 0.25*vdd} {clock_delay + 9.75*period + 2n} {vdd/2 + 0.45*vdd}
++       {clock_delay + 10.75*period} {vdd/2 + 0.45*vdd} {clock_delay + 10.75*period + 2n} {vdd/2 - 0.45*vdd}
++       {clock_delay + 11.75*period} {vdd/2 - 0.45*vdd} {clock_delay + 11.75*period + 2n} {vdd/2 + 0.25*vdd}
++       {clock_delay + 12.75*period} {vdd/2 + 0.25*vdd} {clock_delay + 12.75*period + 2n} {vdd/2 - 0.25*vdd})
 Vinn    inn_src 0 pwl(0 {vdd/2 - 0.45*vdd}
-+       {clock_delay + 2.75*period} {vdd/2 - 0.45*vdd} {clock_delay + 2.75*period + 2n} {vdd/2 + 0.45*vdd}
-+       {clock_delay + 3.75*period} {vdd/2 + 0.45*vdd} {clock_delay + 3.75*period + 2n} {vdd/2 - 0.25*vdd}
-+       {clock_delay + 4.75*period} {vdd/2 - 0.25*vdd} {clock_delay + 4.75*period + 2n} {vdd/2 + 0.25*vdd}
-+       {clock_delay + 5.75*period} {vdd/2 + 0.25*vdd} {clock_delay + 5.75*period + 2n} {vdd/2 - 0.45*vdd}
-+       {clock_delay + 6.75*period} {vdd/2 - 0.45*vdd} {clock_delay + 6.75*period + 2n} {vdd/2 + 0.45*vdd}
-+       {clock_delay + 7.75*period} {vdd/2 + 0.45*vdd} {clock_delay + 7.75*period + 2n} {vdd/2 - 0.25*vdd}
-+       {clock_delay + 8.75*period} {vdd/2 - 0.25*vdd} {clock_delay + 8.75*period + 2n} {vdd/2 + 0.25*vdd})
++       {clock_delay + 2.75*period} {vdd/2 - 0.45*vdd} {clock_delay + 2.75*period + 2n} {vdd/2 + 0.275*vdd}
++       {clock_delay + 3.75*period} {vdd/2 + 0.275*vdd} {clock_delay + 3.75*period + 2n} {vdd/2 + 0.45*vdd}
++       {clock_delay + 5.75*period} {vdd/2 + 0.45*vdd} {clock_delay + 5.75*period + 2n} {vdd/2 - 0.05*vdd}
++       {clock_delay + 6.75*period} {vdd/2 - 0.05*vdd} {clock_delay + 6.75*period + 2n} {vdd/2 - 0.45*vdd}
++       {clock_delay + 7.75*period} {vdd/2 - 0.45*vdd} {clock_delay + 7.75*period + 2n} {vdd/2 - 0.25*vdd}
++       {clock_delay + 8.75*period} {vdd/2 - 0.25*vdd} {clock_delay + 8.75*period + 2n} {vdd/2 + 0.25*vdd}
++       {clock_delay + 9.75*period} {vdd/2 + 0.25*vdd} {clock_delay + 9.75*period + 2n} {vdd/2 - 0.45*vdd}
++       {clock_delay + 10.75*period} {vdd/2 - 0.45*vdd} {clock_delay + 10.75*period + 2n} {vdd/2 + 0.45*vdd}
++       {clock_delay + 11.75*period} {vdd/2 + 0.45*vdd} {clock_delay + 11.75*period + 2n} {vdd/2 - 0.25*vdd}
++       {clock_delay + 12.75*period} {vdd/2 - 0.25*vdd} {clock_delay + 12.75*period + 2n} {vdd/2 + 0.25*vdd})
 Rinp    inp_src inp     1k
 Rinn    inn_src inn     1k
 
@@ -67,23 +75,31 @@ Rinn    inn_src inn     1k
 * does after its decision, from early phase 1 until phase 2 precharges it.
 * Set gives y = +1, reset gives y = -1.
 Vset    set_cmd 0 pwl(0 0
-+       {clock_delay + 3*period + 5n} 0 {clock_delay + 3*period + 6n} {vdd}
-+       {clock_delay + 3.5*period - 5n} {vdd} {clock_delay + 3.5*period - 4n} 0
++       {clock_delay + 4*period + 5n} 0 {clock_delay + 4*period + 6n} {vdd}
++       {clock_delay + 4.5*period - 5n} {vdd} {clock_delay + 4.5*period - 4n} 0
 +       {clock_delay + 5*period + 5n} 0 {clock_delay + 5*period + 6n} {vdd}
 +       {clock_delay + 5.5*period - 5n} {vdd} {clock_delay + 5.5*period - 4n} 0
 +       {clock_delay + 6*period + 5n} 0 {clock_delay + 6*period + 6n} {vdd}
 +       {clock_delay + 6.5*period - 5n} {vdd} {clock_delay + 6.5*period - 4n} 0
-+       {clock_delay + 8*period + 5n} 0 {clock_delay + 8*period + 6n} {vdd}
-+       {clock_delay + 8.5*period - 5n} {vdd} {clock_delay + 8.5*period - 4n} 0)
++       {clock_delay + 9*period + 5n} 0 {clock_delay + 9*period + 6n} {vdd}
++       {clock_delay + 9.5*period - 5n} {vdd} {clock_delay + 9.5*period - 4n} 0
++       {clock_delay + 10*period + 5n} 0 {clock_delay + 10*period + 6n} {vdd}
++       {clock_delay + 10.5*period - 5n} {vdd} {clock_delay + 10.5*period - 4n} 0
++       {clock_delay + 12*period + 5n} 0 {clock_delay + 12*period + 6n} {vdd}
++       {clock_delay + 12.5*period - 5n} {vdd} {clock_delay + 12.5*period - 4n} 0)
 Vreset  reset_cmd 0 pwl(0 0
 +       {clock_delay + 2*period + 5n} 0 {clock_delay + 2*period + 6n} {vdd}
 +       {clock_delay + 2.5*period - 5n} {vdd} {clock_delay + 2.5*period - 4n} 0
-+       {clock_delay + 4*period + 5n} 0 {clock_delay + 4*period + 6n} {vdd}
-+       {clock_delay + 4.5*period - 5n} {vdd} {clock_delay + 4.5*period - 4n} 0
++       {clock_delay + 3*period + 5n} 0 {clock_delay + 3*period + 6n} {vdd}
++       {clock_delay + 3.5*period - 5n} {vdd} {clock_delay + 3.5*period - 4n} 0
 +       {clock_delay + 7*period + 5n} 0 {clock_delay + 7*period + 6n} {vdd}
 +       {clock_delay + 7.5*period - 5n} {vdd} {clock_delay + 7.5*period - 4n} 0
-+       {clock_delay + 9*period + 5n} 0 {clock_delay + 9*period + 6n} {vdd}
-+       {clock_delay + 9.5*period - 5n} {vdd} {clock_delay + 9.5*period - 4n} 0)
++       {clock_delay + 8*period + 5n} 0 {clock_delay + 8*period + 6n} {vdd}
++       {clock_delay + 8.5*period - 5n} {vdd} {clock_delay + 8.5*period - 4n} 0
++       {clock_delay + 11*period + 5n} 0 {clock_delay + 11*period + 6n} {vdd}
++       {clock_delay + 11.5*period - 5n} {vdd} {clock_delay + 11.5*period - 4n} 0
++       {clock_delay + 13*period + 5n} 0 {clock_delay + 13*period + 6n} {vdd}
++       {clock_delay + 13.5*period - 5n} {vdd} {clock_delay + 13.5*period - 4n} 0)
 xsetinv set_cmd   vssd vssd vddd vddd s_b  sky130_fd_sc_hd__inv_1
 xrstinv reset_cmd vssd vssd vddd vddd r_b  sky130_fd_sc_hd__inv_1
 
@@ -111,7 +127,7 @@ xwires  vssa vssd p1 p1b p1d p1db p2 p2b p2d p2db dac1 dac1b dac0 dac0b vcmi vcm
 * ---------------------------------------------------------------- analysis
 .control
 save v(vdda) v(ck) v(p2) v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn) v(xint1.xota.tail)
-tran 5n 3.32u
+tran 5n 4.57u
 
 meas tran supply find v(vdda) at=1n
 let half   = supply/2
@@ -123,36 +139,38 @@ let sumdiff = abs(v(xint1.sump) - v(xint1.sumn))
 let late   = 0.9*supply
 
 * Steps in cycle order, u of full scale and the bit y
-compose u_step values 0.9 (-0.9) 0.5 (-0.5) 0.9 (-0.9) 0.5 (-0.5)
-compose y_step values (-1) 1 (-1) 1 1 (-1) 1 (-1)
+compose u_step values 0.9 (-0.55) (-0.9) (-0.9) 0.1 0.9 0.5 (-0.5) 0.9 (-0.9) 0.5 (-0.5)
+compose y_step values (-1) (-1) 1 1 1 (-1) (-1) 1 1 (-1) 1 (-1)
 
 * Settling error of the step integrated in cycle k:
 *   start   v1diff at the CK fall of cycle k, the end of its phase 1
 *   sampled v1diff at the end of the clock source's rising ramp for CK
 *           rise k+1, before P2 starts to fall (p2_lead_ns is the least
 *           lead), so ahead of the kick that the opening switches give
-*   final   v1diff at the CK fall of cycle k+1, with the charge held through
-*           the following phase 1
-*   error   100 |sampled - final| / |final - start|
-* Sampling on the P2 edge itself would catch the top-plate switch starting
-* to open, and its charge injection, which phase 1 settles again, would read
-* as a settling error. The ramp's end is also a breakpoint, where the
-* simulator places a timepoint, so the sample needs no interpolation on a
-* moving node (design note 2.7). settle_error_pct is the worst error over the four steps
-* against the bit (|u - y| of 1.5 and 1.9), which slew. The steps with the
-* bit (|u - y| of 0.1 and 0.5) carry a hold shift of about 0.1 mV through
-* phase 1, which is no settling error but reads as 0.3 % of a 0.1 step, so
-* they report their charge error only.
-* The charge error compares Ci1 (final - start) with (u - y) Cs1 VREF, in fC.
+*   ideal   (u - y) Cs1 VREF, the charge that a settled integrator with
+*           infinite gain would take
+*   error   100 |Ci1 (sampled - start) - ideal| / |ideal|
+* The error thus holds the finite gain of OTA1 as well as its settling, as
+* the loop sees them at the end of phase 2. Sampling on the P2 edge itself
+* would catch the top-plate switch starting to open. The ramp's end is a
+* breakpoint, where the simulator places a timepoint, so the sample needs no
+* interpolation on a moving node (design note 2.7). settle_error_pct is the
+* worst error over the six steps against the bit (|u - y| of 1.5 and 1.9),
+* which slew. A step with the bit is 0.1 or 0.5 of full scale, and a hold
+* shift of about 0.1 mV reads as 0.3 % of it, so it reports its charge
+* error only.
+* The charge error compares Ci1 (final - start), with final the v1diff at
+* the CK fall of cycle k+1 after the switches have opened, with the ideal
+* charge, in fC, for each step in cycle order.
 * The slewing time runs from the P2 rise of the cycle to the last time that
 * the OTA1 input differential exceeds 0.2 V, where the input pair carries
 * the whole tail current, taken at the |u - y| = 1.9 steps.
 let settle_error_pct = 0
 let slew_ns = 0
 let p2_lead_ns = 1e3
-let qerr = vector(8)
+let qerr = vector(12)
 let index = 0
-while index < 8
+while index < 12
   let cycle = index + 2
   let rise_next = cycle + 2
   let fall_this = cycle + 1
@@ -178,12 +196,12 @@ while index < 8
   meas tran v_sampled find v1diff at=$&source_edge
   meas tran v_final   find v1diff at=$&end_time
   let step  = v_final - v_start
-  let error = 100*abs(v_sampled - v_final)/abs(step)
+  let ideal = (u_step[index] - y_step[index])*cs1*full
+  let error = 100*abs(ci1*(v_sampled - v_start) - ideal)/abs(ideal)
   let distance = abs(u_step[index] - y_step[index])
   if distance > 1
     let settle_error_pct = (error gt settle_error_pct) ? error : settle_error_pct
   end
-  let ideal = (u_step[index] - y_step[index])*cs1*full
   let qerr[index] = (ci1*step - ideal)*1e15
   if distance > 1.8
     meas tran slew_end when sumdiff=0.2 cross=LAST from=$&p2_rise to=$&p2_leave
@@ -203,16 +221,23 @@ meas tran sumn_at  find v(xint1.sumn) at=$&p2_fall
 let tail_v     = supply - tail_at
 let input_cm_v = 0.5*(sump_at + sumn_at)
 
-let qerr_p09_bit0_fc = qerr[0]
-let qerr_m09_bit1_fc = qerr[1]
-let qerr_p05_bit0_fc = qerr[2]
-let qerr_m05_bit1_fc = qerr[3]
-let qerr_p09_bit1_fc = qerr[4]
-let qerr_m09_bit0_fc = qerr[5]
-let qerr_p05_bit1_fc = qerr[6]
-let qerr_m05_bit0_fc = qerr[7]
+* Charge errors by input, bit (0 for -1) and, where a step repeats, the
+* peak of v1 that it starts from
+let qerr_p09_bit0_fc      = qerr[0]
+let qerr_m055_bit0_fc     = qerr[1]
+let qerr_m09_bit1_peak_fc = qerr[2]
+let qerr_m09_bit1_fc      = qerr[3]
+let qerr_p01_bit1_fc      = qerr[4]
+let qerr_p09_bit0_peak_fc = qerr[5]
+let qerr_p05_bit0_fc      = qerr[6]
+let qerr_m05_bit1_fc      = qerr[7]
+let qerr_p09_bit1_fc      = qerr[8]
+let qerr_m09_bit0_fc      = qerr[9]
+let qerr_p05_bit1_fc      = qerr[10]
+let qerr_m05_bit0_fc      = qerr[11]
 print settle_error_pct slew_ns min_sum_v tail_v input_cm_v p2_lead_ns
-print qerr_p09_bit0_fc qerr_m09_bit1_fc qerr_p05_bit0_fc qerr_m05_bit1_fc
+print qerr_p09_bit0_fc qerr_m055_bit0_fc qerr_m09_bit1_peak_fc qerr_m09_bit1_fc
+print qerr_p01_bit1_fc qerr_p09_bit0_peak_fc qerr_p05_bit0_fc qerr_m05_bit1_fc
 print qerr_p09_bit1_fc qerr_m09_bit0_fc qerr_p05_bit1_fc qerr_m05_bit0_fc
 .endc
 

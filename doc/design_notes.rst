@@ -313,6 +313,80 @@ mode falls from 28 mV above VCMO in the first cycle to 20 mV above it within
 about ten cycles. The error therefore lies in the settling of the OTA1
 common-mode loop after the reset, and its cause is not analysed yet.
 
+1.9 First-integrator gain at the loop's peaks
+---------------------------------------------
+
+int1_settle now takes v1 to 0.47 of full scale in both signs before the
+worst steps, and judges each step against the ideal charge (note 2.5).
+OTA1 then misses the 0.1 % row at every corner. The table gives the run
+``signoff sim signoff/onasigma.toml int1_settle --corner X``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_error_pct
+     - Charge error from 0 to +0.38 (fC)
+     - Charge error from +0.47 to +0.09 (fC)
+   * - tt
+     - 0.151
+     - -2.94
+     - 4.38
+   * - ss_cold
+     - 0.119
+     - -2.33
+     - 2.98
+   * - ff_hot
+     - 0.249
+     - -4.34
+     - 8.11
+
+The ideal charge of a worst step is 3.4 pC, so the error is the finite gain
+of OTA1 more than its settling. The former bench, with its smaller steps
+judged against v1 after the switches open, read 0.035 % to 0.047 %
+at the three corners. The error grows
+with the v1 that a step starts from, which points at the output stack. An
+operating point of the ff_hot run at +0.47 of full scale shows the PMOS
+cascode on the high output at 0.12 V across it against a saturation voltage
+of 0.215 V, and the NMOS cascode on the low output at 0.18 V against
+0.17 V. Both cascodes leave the OTA1 output about 0.45 V of swing a side at
+ff_hot, where the loop's peak needs 0.445 V.
+
+Three changes were tried on copies of the ff_hot run deck, without a change
+of the bias currents:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - settle_error_pct at ff_hot
+   * - 1
+     - NMOS cascodes 24/2 instead of 12/1
+     - 0.235
+   * - 1
+     - PMOS sources 120/4, PMOS cascodes 144/3
+     - 0.161
+   * - 1
+     - PMOS sources 180/6, PMOS cascodes 144/3
+     - 0.144
+   * - 2
+     - PMOS cascodes 384/2, NMOS cascodes 48/1
+     - 0.204
+   * - 3
+     - as 2, and the VCP diode of the bias 1.5/3 instead of 0.42/3
+     - 0.317
+
+Longer devices raise the output resistance where the cascodes are still in
+saturation, but do not give back the lost headroom. The wider cascodes
+lower their saturation voltages, but the PMOS sources keep 0.16 V more
+than they need, and moving VCP in the bias also moves the currents of the
+cells that share it, so attempt 3 is no fair trial. The mend needs a new
+output stack with the mirror and cascode voltages of the bias sized with it
+(lower saturation voltages at the same currents, or gain-boosted cascodes),
+checked on ota1_loop, int1_settle and every whole-circuit bench. The row
+stays in signoff/pending until then.
+
 2 Simulation
 ============
 
@@ -362,12 +436,17 @@ so they are printed right after ``op``.
 2.5 First-integrator settling
 -----------------------------
 
-int1_settle samples v1 as phase 2 begins to fall (90 % of VDD), not at its
-50 % crossing. At 50 % the top-plate switch is half open, and its charge
-injection would count as settling error (0.175 % at ff_hot). The figure is
-the worst over the steps against the bit, where ``|u - y|`` is 1.5 or 1.9. The
-steps with the bit are 36 mV, and a shift of about 0.1 mV that moves with the
-time step reads 0.28 % of them, so their charge error is printed instead.
+int1_settle samples v1 at the end of phase 2, before the top-plate switch
+starts to open (note 2.7), and judges each step against the ideal charge
+(u - y) Cs1 VREF. It first compared the sample with v1 after the following
+phase 1, once Cs1 had left the summing node, which shows only about 0.84 of
+an unsettled step's error and none of the finite gain. The steps also used
+to return v1 to zero every second cycle, so v1 reached only 0.38 of full
+scale. They now reach +0.47 and -0.47 of full scale, the loop's peaks, and
+the worst steps of 1.9 start from there. The figure is the worst over the
+steps against the bit, where ``|u - y|`` is 1.5 or 1.9. A step with the bit
+is 0.1 or 0.5 of full scale, and a shift of about 0.1 mV reads 0.3 % of it,
+so only its charge error, against v1 after the switches open, is printed.
 
 2.6 Trim sweep length
 ---------------------
