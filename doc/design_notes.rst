@@ -510,7 +510,8 @@ Each bench whose figure is a small difference of node voltages states
 reltol, abstol, vntol and chgtol on one line, and ``make precision`` runs it
 again with all four divided by ten (scripts/study_deck.tcl writes the
 copies). The figure must move by less than a tenth of its margin to the
-limit. The table gives both runs, each made with
+limit, or of its distance to the limit where the row is missed
+(settle_error_pct, note 1.9). The table gives both runs, each made with
 ``signoff sim signoff/onasigma.toml BENCH --corner X`` and
 ``signoff sim studies/precision.toml BENCH_tight --corner X`` on the
 schematic, trim_search with ``--samples 2 --at temp=-40``.
@@ -562,22 +563,22 @@ schematic, trim_search with ``--samples 2 --at temp=-40``.
      - 0.071
    * - settle_error_pct
      - tt
-     - 0.0366
-     - 0.0371
-     - 0.0005
-     - 0.0063
+     - 0.1506
+     - 0.1509
+     - 0.0003
+     - 0.0051
    * - settle_error_pct
      - ss_cold
-     - 0.0474
-     - 0.0477
-     - 0.0003
-     - 0.0053
+     - 0.1193
+     - 0.1179
+     - 0.0014
+     - 0.0019
    * - settle_error_pct
      - ff_hot
-     - 0.0347
-     - 0.0352
-     - 0.0005
-     - 0.0065
+     - 0.2490
+     - 0.2494
+     - 0.0004
+     - 0.0149
    * - offset_trimmed_mv, sample 1
      - tt, -40 C
      - 0.4634
@@ -599,7 +600,7 @@ by 0.003 % at ss_cold between 3e-5 and 3e-6, because it sampled v1 where
 phase 2 crosses 90 % of VDD, an interpolated point on a moving edge. It now
 samples at the end of the clock source's rising ramp, a breakpoint where the
 simulator places a timepoint, 1.1 ns (ff_hot) to 3.4 ns (ss_cold) before
-phase 2 starts to fall, and reads 0.047 % at ss_cold. The figure is lower
+phase 2 starts to fall, and read 0.047 % at ss_cold with the former steps and measure of note 2.5. The figure was lower
 than before, because the old sample already held the start of the kick of
 the opening switches. At the default abstol of 1 pA, Newton needed about
 15 iterations a timepoint at ss_cold in the first-integrator benches, on
