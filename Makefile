@@ -13,7 +13,8 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_PORTS := CLK EN GCLK PD PD_B RST RST_B DVALID
 
-.PHONY: all deps cells rtl demo test check-scripts signoff precision records times clean
+.PHONY: all deps cells rtl demo test check-scripts signoff precision records crossings \
+        trim_mismatch times clean
 .DELETE_ON_ERROR:
 
 PACKAGES := tcl tcllib make patch rsync
@@ -98,7 +99,11 @@ signoff: all
 # Once, outside CI. precision runs the first-integrator benches with every
 # tolerance tightened tenfold, and records runs the trim benches with 32
 # cycles in every segment, for comparison with the figures of signoff run.
-STUDIES := build/studies
+# crossings runs the block benches and wake at the crossing corners, and
+# trim_mismatch runs the trim sweep over the mismatch samples of the offset
+# rows.
+STUDIES   := build/studies
+CROSSINGS := ss_cold_low_rc,ff_hot_high_rc,ff_low_hot,ss_low_hot
 
 $(STUDIES)/%_tight.sp: benches/%.sp scripts/study_deck.tcl
 	tclsh scripts/study_deck.tcl -deck $< -out $@
@@ -117,6 +122,14 @@ records: all $(STUDIES)/trim_sweep_long.sp $(STUDIES)/trim_point_long.sp
 	  --out $(STUDIES)/records
 	signoff sim studies/records.toml trim_search_long --corner tt --samples 2 --at temp=-40 \
 	  -j 2 --out $(STUDIES)/records_search
+
+crossings: all
+	signoff sim studies/crossings.toml ota1_loop ota2_loop int1_settle bit_timing wake \
+	  --corner $(CROSSINGS) -j 2 --out $(STUDIES)/crossings
+
+trim_mismatch: all
+	signoff sim studies/trim_mismatch.toml trim_sweep --corner tt --samples 8 -j 2 \
+	  --out $(STUDIES)/trim_mismatch
 
 # CPU time of every bench at every corner, for the CI time table
 times: all

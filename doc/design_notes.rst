@@ -528,3 +528,324 @@ currents that carry no charge that matters here. An abstol of 0.1 nA cut the
 iterations by a third and int1_settle's CPU at ss_cold by a factor of five,
 and moved no figure by more than the run-to-run scatter of the tolerances
 (0.02 mV on a trim weight, 0.001 % on the settling error).
+
+3 Crossing corners
+==================
+
+3.1 Block benches at the crossings
+----------------------------------
+
+The locked corners pair the slow process with the low supply, the cold end
+and the high passives, and the fast process with the high supply, the hot
+end and the low passives. The block benches and wake were run once more at
+the other combinations that the specification's ranges allow, which are
+listed in the next table. studies/crossings.toml adds these corners to the
+sign-off configuration, so the benches and rows are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold_low_rc
+     - ss
+     - 1.71 V
+     - -40 C
+     - low
+   * - ff_hot_high_rc
+     - ff
+     - 1.89 V
+     - 85 C
+     - high
+   * - ff_low_hot
+     - ff
+     - 1.71 V
+     - 85 C
+     - typical
+   * - ss_low_hot
+     - ss
+     - 1.71 V
+     - 85 C
+     - typical
+
+``make crossings`` runs ``signoff sim studies/crossings.toml ota1_loop
+ota2_loop int1_settle bit_timing wake --corner
+ss_cold_low_rc,ff_hot_high_rc,ff_low_hot,ss_low_hot -j 2 --out
+build/studies/crossings``, which took 2224 s of CPU. trim_sweep,
+trim_search, convert_dc and convert_sine were not run at the crossings,
+because they are the longest benches. power was not run either, because its
+rows hold at the typical corner only.
+
+The table gives every locked and project row of those benches at each
+crossing. Every row but the first-integrator settling is met at every
+crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+     - ff_low_hot
+     - ss_low_hot
+     - Result
+   * - Enable to data-valid (wake)
+     - at most 10 us
+     - 6.60 us
+     - 6.60 us
+     - 6.60 us
+     - 6.60 us
+     - met
+   * - OTA1 common mode at data-valid
+     - at most 20 mV
+     - 2.9 mV
+     - 13.8 mV
+     - 13.5 mV
+     - 2.3 mV
+     - met
+   * - OTA2 common mode at data-valid
+     - at most 20 mV
+     - 5.0 mV
+     - 12.3 mV
+     - 13.2 mV
+     - 5.3 mV
+     - met
+   * - Bias currents at data-valid
+     - at most 2 %
+     - 0.16 %
+     - 0.13 %
+     - 0.086 %
+     - 0.058 %
+     - met
+   * - OTA1 phase margin
+     - at least 60 deg
+     - 90.5 deg
+     - 89.6 deg
+     - 89.5 deg
+     - 90.2 deg
+     - met
+   * - OTA1 CMFB phase margin
+     - at least 45 deg
+     - 84.2 deg
+     - 86.3 deg
+     - 86.3 deg
+     - 86.9 deg
+     - met
+   * - OTA2 phase margin
+     - at least 60 deg
+     - 93.7 deg
+     - 89.6 deg
+     - 89.7 deg
+     - 91.6 deg
+     - met
+   * - OTA2 CMFB phase margin
+     - at least 45 deg
+     - 88.0 deg
+     - 87.9 deg
+     - 87.9 deg
+     - 88.6 deg
+     - met
+   * - First-integrator settling error
+     - at most 0.1 %
+     - 0.0048 %
+     - 0.306 %
+     - 0.078 %
+     - 0.063 %
+     - missed at ff_hot_high_rc
+   * - DAC bit hold (bit_timing)
+     - at least 0 ns
+     - 0.46 ns
+     - 0.30 ns
+     - 0.33 ns
+     - 0.45 ns
+     - met
+   * - Clock gap (bit_timing)
+     - at least 1 ns
+     - 4.37 ns
+     - 3.25 ns
+     - 3.47 ns
+     - 5.05 ns
+     - met
+
+No block stops working at a crossing. The next table gives the printed
+figures that show it, from the same run. The comparator made no wrong
+decision, and the summing nodes of both integrators stay above ground once
+DVALID has risen. The power-up dip of the summing nodes from EN to DVALID
+is the open fault of 1.7, and it reaches -0.64 V at ff_hot_high_rc against
+the floor of -0.1 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+     - ff_low_hot
+     - ss_low_hot
+   * - Wrong comparator decisions (bit_timing)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - OTA1 loop unity-gain frequency (ota1_loop)
+     - 18.4 MHz
+     - 10.7 MHz
+     - 11.8 MHz
+     - 12.5 MHz
+   * - Slewing time of the worst step (int1_settle)
+     - 56 ns
+     - 81 ns
+     - 64 ns
+     - 65 ns
+   * - Lowest summing node (int1_settle)
+     - -0.155 V
+     - -0.050 V
+     - -0.048 V
+     - -0.077 V
+   * - Lowest int1 summing node, EN to DVALID (wake)
+     - -0.52 V
+     - -0.64 V
+     - -0.56 V
+     - -0.60 V
+   * - Lowest int2 summing node, EN to DVALID (wake)
+     - -0.37 V
+     - -0.59 V
+     - -0.55 V
+     - -0.56 V
+   * - Lowest int1 summing node after DVALID (wake)
+     - 0.20 V
+     - 0.28 V
+     - 0.25 V
+     - 0.24 V
+   * - Lowest int2 summing node after DVALID (wake)
+     - 0.41 V
+     - 0.45 V
+     - 0.41 V
+     - 0.41 V
+
+3.2 First-integrator settling, hot with high capacitors
+-------------------------------------------------------
+
+At ff_hot_high_rc the first integrator misses the settling row with
+0.306 % against 0.1 %. The worst step is +0.9 of full scale against a low
+bit, where v1 is sampled at 0.7148 V against a final 0.7170 V, 2.2 mV short.
+The waveform of a copy of that run deck shows v1 still on its exponential
+tail when phase 2 falls, about 2 mV below its final value, against 0.25 mV
+at ff_hot. The slewing time is 81 ns against 63 ns at ff_hot, and the
+OTA1 loop unity-gain frequency is 10.7 MHz against 13.3 MHz
+(``signoff sim signoff/onasigma.toml int1_settle ota1_loop --corner
+tt,ss_cold,ff_hot``, which also gives the figures of ss_cold below).
+
+ff_hot_high_rc differs from ff_hot only in its passives, and OTA1 draws
+the same 124 uA at both, so the miss comes from the MIM capacitance. By the
+kit's area and edge parameters a 250 fF unit of cap_mim_m3_1 is 284 fF at
+the high corner and 219 fF at the low one. Cs1, Ci1 and the MIM load of
+OTA1 are therefore about 30 % larger than at ff_hot, while the
+transconductance of OTA1 is lowest at 85 C. The locked corners never
+combine the two. ss_cold has the high capacitors at -40 C and reads
+0.047 %, and ff_hot has the low capacitors at 85 C and reads 0.035 %.
+
+Two more runs at 85 C with the high capacitors, at 1.71 V, also miss the
+row. The slow process reads 0.230 % (``signoff sim signoff/onasigma.toml
+int1_settle --corner ss_cold --at temp=85``) and the fast process 0.233 %
+(``signoff sim studies/crossings.toml int1_settle --corner ff_hot_high_rc
+--at vdd=1.71``). The circuit is unchanged, and the miss stands in
+signoff/pending.
+
+4 Trim-DAC steps over mismatch
+==============================
+
+The trim rows are judged on the mismatch-free schematic, while the offset
+rows run eight fixed-seed mismatch samples. ``make trim_mismatch`` runs
+trim_sweep at tt over the same eight samples through
+studies/trim_mismatch.toml, which holds each of the four trim rows at
+every sample with the specification's limit. The command is
+``signoff sim studies/trim_mismatch.toml trim_sweep --corner tt --samples 8
+-j 2 --out build/studies/trim_mismatch``, and the run without mismatch and
+the eight samples took 1719 s of CPU.
+
+The table gives the four figures of each sample, with the codes between
+which the smallest and largest steps lie (from each run's
+trim_offsets.txt) and the offset at code 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - trim_pos_mv
+     - trim_neg_mv
+     - trim_step_min_mv
+     - trim_step_max_mv
+     - Offset at code 0
+   * - none
+     - 22.336
+     - 22.342
+     - 0.7159 (-29 to -28)
+     - 0.7384 (-16 to -15)
+     - 0.086 mV
+   * - 1
+     - 22.446
+     - 22.265
+     - 0.6916 (15 to 16)
+     - 0.7533 (-16 to -15)
+     - -4.130 mV
+   * - 2
+     - 22.363
+     - 22.400
+     - 0.7165 (-8 to -7)
+     - 0.7417 (15 to 16)
+     - 0.979 mV
+   * - 3
+     - 22.417
+     - 22.302
+     - 0.7019 (7 to 8)
+     - 0.7492 (-16 to -15)
+     - -3.307 mV
+   * - 4
+     - 22.271
+     - 22.505
+     - 0.6768 (-16 to -15)
+     - 0.7667 (15 to 16)
+     - 2.766 mV
+   * - 5
+     - 22.502
+     - 22.173
+     - 0.6605 (15 to 16)
+     - 0.7736 (-16 to -15)
+     - -6.920 mV
+   * - 6
+     - 22.407
+     - 22.399
+     - 0.7008 (15 to 16)
+     - 0.7432 (-16 to -15)
+     - -2.738 mV
+   * - 7
+     - 22.323
+     - 22.290
+     - 0.7099 (-28 to -27)
+     - 0.7400 (-16 to -15)
+     - -1.674 mV
+   * - 8
+     - 22.360
+     - 22.438
+     - 0.6971 (-16 to -15)
+     - 0.7310 (-30 to -29)
+     - 1.154 mV
+
+Every sample meets the four rows. No step passes 1 mV and none reverses.
+The largest step is 0.774 mV and the smallest 0.661 mV, both in sample 5 and
+both at the carry into the 16-unit weight, where that weight meets the sum
+of the four below it. In seven of the eight samples the largest step lies
+at that carry.
+The spread of the largest step over the samples (0.731 mV to 0.774 mV) is
+about three times the 0.014 mV by which tenfold tighter tolerances moved it
+at tt (2.7).
+
+Samples 1 and 2 read -4.13 mV and 0.98 mV at code 0, near the untrimmed
+offsets of -4.08 mV and 0.89 mV that trim_search gives them at -40 C (2.6).
+Both benches use the same fixture and the same seed for a sample, so they
+draw the same mismatch.
