@@ -60,6 +60,38 @@ cycle, and the time includes the operating point and signoff's own start-up.
      - 2.18
      - 1.5
      - ``signoff sim signoff/onasigma.toml power --corner tt``
+   * - power
+     - whole
+     - ff_hot
+     - 61
+     - 138
+     - 2.26
+     - 1.5
+     - ``signoff sim signoff/onasigma.toml power --corner ff_hot``
+   * - bias_startup
+     - bias, both integrators in reset
+     - tt
+     - 26.6
+     - 37 to 43
+     - 1.38 to 1.62
+     - none
+     - ``signoff sim signoff/onasigma.toml bias_startup --corner tt``
+   * - bias_startup
+     - bias, both integrators in reset
+     - ss_cold
+     - 26.6
+     - 33.5
+     - 1.26
+     - none
+     - ``signoff sim signoff/onasigma.toml bias_startup --corner ss_cold``
+   * - bias_startup
+     - bias, both integrators in reset
+     - ff_hot
+     - 26.6
+     - 30.4
+     - 1.14
+     - none
+     - ``signoff sim signoff/onasigma.toml bias_startup --corner ff_hot``
    * - int1_settle
      - first integrator
      - tt

@@ -313,6 +313,117 @@ mode falls from 28 mV above VCMO in the first cycle to 20 mV above it within
 about ten cycles. The error therefore lies in the settling of the OTA1
 common-mode loop after the reset, and its cause is not analysed yet.
 
+1.10 Bias start-up with its loads
+---------------------------------
+
+bias_startup releases the bias cell from power-down with both integrators,
+the adder and the phase generator as its loads. The integrators stay in
+reset, as in the first 20 cycles after EN, and PD and PDB come from the kit
+cells that drive them in the sequencer. Each figure is the time from PD
+falling until a value, averaged over the clock cycle that ends there, stays
+within 1 % of its final value. The bias misses the 2 us row at every corner.
+The table gives one run of
+``signoff sim signoff/onasigma.toml bias_startup --corner X`` at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - IBIAS pin current settled (us)
+     - 0.91
+     - 1.50
+     - 0.66
+   * - OTA1 tail settled (us)
+     - 2.82
+     - 2.24
+     - 2.31
+   * - OTA2 tail settled (us)
+     - 2.82
+     - 2.24
+     - 2.31
+   * - VCMI settled (us)
+     - 3.31
+     - 3.95
+     - 2.41
+   * - IBIAS pin current, final (uA)
+     - 4.986
+     - 4.968
+     - 5.001
+   * - OTA1 tail, final (uA)
+     - 62.13
+     - 60.98
+     - 63.03
+   * - OTA2 tail, final (uA)
+     - 15.53
+     - 15.22
+     - 15.77
+   * - VCMI, final (V)
+     - 0.599
+     - 0.566
+     - 0.640
+
+VCMI is the last to settle at every corner. Within 0.4 us of EN the OTA
+outputs fall, and Ci1 carries that step through the reset switches onto
+VCMI, whose cycle mean reaches -0.57 V at tt and -0.35 V at ss_cold. This is
+the power-up dip of 1.7. The resistor string then restores VCMI through about
+82 kOhm against the integrator capacitance that the reset holds on it, with
+a time constant of about 0.45 us at tt and 0.7 us at ss_cold.
+
+The tails overshoot before they settle. VCP is pulled down from VDDA by its
+1.25 uA sink against the gates of the OTA cascodes, and while it is high the
+cascode of the VBP branch is off, so VBP falls to 1.00 V against 1.139 V at
+tt (0.71 V against 0.876 V at ss_cold). The OTA1 tail peaks at 168 uA at tt
+and 221 uA at ss_cold, and the VDDA current averages 367 uA over the worst
+cycle at ss_cold. The last percent of the tails then follows VCMI, which sets
+the tail node of each input pair.
+
+At ss_cold the IBIAS pin current also drops to about 3.4 uA for 1 us. The
+start-up follower and its series switch are two NMOS devices in series from
+VDDA, and they lift VCN only to about 0.8 V, against 1.14 V in operation, so
+the cascoded VBN diode cannot sink the reference current. The pin then rises
+to 1.6 V, where the PMOS mirror of the bench leaves saturation. At every
+corner the pin is first discharged onto VBN when it is released, so the
+follower does nothing until the reference current has charged the VBN line
+to about 0.7 V (0.25 us at tt).
+
+Copies of the run decks were changed one way at a time to size the causes.
+None of the changes is in the design. With an ideal source holding VCMI at
+its final value on the integrators, the tails settled in 1.96 us at tt and
+2.31 us at ss_cold, so at ss_cold the bias cell is too slow even without the
+VCMI dip. The table gives the other copies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ss_cold
+     - ff_hot
+   * - none (the bench)
+     - 3.31 us
+     - 3.95 us
+     - 2.41 us
+   * - VCP branch doubled (M9, M10 and M11 repeated)
+     - 2.85 us
+     - not run
+     - not run
+   * - string resistors halved (twice the current)
+     - 1.89 us
+     - 2.82 us
+     - 2.04 us
+   * - both
+     - not run
+     - 2.93 us
+     - not run
+
+No change tried on the bias cell alone brings every corner under 2 us. The
+row needs both a power-up order that keeps the integrators from pulling VCMI
+down (1.7) and a faster start of VCP and VCN at ss_cold, and it stays open
+until then.
+
 2 Simulation
 ============
 

@@ -23,6 +23,10 @@ wake         tt
 wake         ss_cold
 wake         ff_hot
 power        tt
+power        ff_hot
+bias_startup tt
+bias_startup ss_cold
+bias_startup ff_hot
 ota1_loop    tt
 ota1_loop    ss_cold
 ota1_loop    ff_hot

@@ -72,6 +72,16 @@ ss_cold and ff_hot (limit above 0), and the least non-overlap gap is 3.6 ns,
 5.4 ns and 2.6 ns (limit 1 ns). DOUT changes 7.2 ns, 10.8 ns and 5.3 ns after
 the rising edge of CLK, so it is sampled on the falling edge.
 
+The project's own start-up row comes from bias_startup, which releases the
+bias cell from power-down with both integrators in reset as its loads. The
+last of the IBIAS pin current, the two OTA tails and VCMI comes within 1 % of
+its final value 3.31 us, 3.95 us and 2.41 us after PD falls at tt, ss_cold
+and ff_hot (`signoff sim signoff/onasigma.toml bias_startup --corner X`).
+The limit is 2 us, so the row is missed and stands in signoff/pending, and
+design note 1.10 gives the causes. The power-down current is also printed at
+ff_hot, with no limit. It was 3.78 uA there, of which 2.63 uA came from VREFP
+(`signoff sim signoff/onasigma.toml power --corner ff_hot`).
+
 ## 3 Commands
 
 Two commands do all the set-up. Each installs the Debian packages that the
