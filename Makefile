@@ -11,7 +11,7 @@ HD_VLOG  := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
 
 CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SEQUENCER_PORTS := CLK EN GCLK PD PD_B RST RST_B DVALID
+SEQUENCER_PORTS := CLK EN GCLK PD PD_B RST RST_B CLAMP SUMRST SUMRST_B DVALID
 
 .PHONY: all deps cells rtl demo test check-scripts signoff precision records times clean
 .DELETE_ON_ERROR:

@@ -12,9 +12,11 @@ Vcomparator vdd         vdd_compare 0
 Vmid        mid         0           {vdd/2}
 
 * ---------------------------------------------------------------- clock
-* CLK reaches the clock generator through the sequencer's enable gate.
+* CLK reaches the clock generator through the sequencer's enable and phase
+* gates.
 Xdriver     clk         vdd 0       clock_driver
-Xgate       clk vdd 0 0 vdd vdd ck  sky130_fd_sc_hd__dlclkp_1
+Xgate       clk         vdd 0 0 vdd vdd enabled sky130_fd_sc_hd__dlclkp_1
+Xphase      enabled     vdd 0 0 vdd vdd ck      sky130_fd_sc_hd__dlclkp_1
 Cwire_ck    ck          0           20f
 
 Xclkgen     vdd_clkgen 0 ck p1 p1b p1d p1db p2 p2b p2d p2db  clkgen

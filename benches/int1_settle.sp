@@ -95,8 +95,9 @@ xrst    rstb    vssd vssd vddd vddd rst  sky130_fd_sc_hd__inv_1
 xlatch  vddd vssd s_b r_b p1 p1b p2d p2db valid dout dac1 dac1b dac0 dac0b srlatch
 
 * ---------------------------------------------------------------- first integrator and its load
+* power-up clamp off, summing-node reset with rst
 xint1   vdda vssa vddd vssd inp inn vrefp vrefn vcmi vcmo vbp vcp vcn vbn
-+       p1 p1b p1d p1db p2 p2b p2d p2db dac1 dac1b dac0 dac0b rst rstb
++       p1 p1b p1d p1db p2 p2b p2d p2db dac1 dac1b dac0 dac0b rst rstb vssd rst rstb
 +       trim trim trim trim trim trim v1p v1n int1
 
 xload   vdda vssa v1p v1n vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db int1_load

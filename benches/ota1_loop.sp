@@ -45,8 +45,9 @@ Vprobe  vdda    vdda_ota 0
 xdut    vdda_ota vssa sumn sump outp outn loadp loadn vbp vcp vcn vbn vcmo
 +       p1 p1b p2 p2b rst rstb ota1
 
+* power-up clamp off, summing-node reset with rst
 xint    vdda vssa vddd vssd inp inn vrefp vrefn vcmi
-+       p1 p1b p1d p1db p2 p2b p2d p2db dac1 dac1b dac0 dac0b rst rstb
++       p1 p1b p1d p1db p2 p2b p2d p2db dac1 dac1b dac0 dac0b rst rstb vssd rst rstb
 +       trim trim trim trim trim trim sump sumn loadp loadn int1_network
 
 * ---------------------------------------------------------------- next-stage load

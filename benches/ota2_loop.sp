@@ -41,9 +41,10 @@ Vprobe  vdda    vdda_ota 0
 xdut    vdda_ota vssa sumn sump outp outn loadp loadn vbp vcp vcn vbn vcmo
 +       p1 p1b p2 p2b rst rstb ota2
 
-* v1 is held at its common mode, behind the open sampling switches
+* v1 is held at its common mode, behind the open sampling switches. The
+* power-up clamp is off and the summing-node reset follows rst.
 xint    vdda vssa vcmo vcmo vrefp vrefn vcmi vcmo
-+       p1 p1b p1d p1db p2 p2b p2d p2db dac1 dac1b dac0 dac0b rst rstb
++       p1 p1b p1d p1db p2 p2b p2d p2db dac1 dac1b dac0 dac0b rst rstb vssd rst rstb
 +       sump sumn loadp loadn int2_network
 
 * ---------------------------------------------------------------- next-stage load

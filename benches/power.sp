@@ -5,6 +5,8 @@
 
 * The sequencer as kit cells at transistor level, for its timing and leakage
 .include ../build/rtl/sequencer.spice
+* breakpoints at the clock edges while the clock generator is held
+Xmarks 0 clock_edge_marks
 
 * ---------------------------------------------------------------- stimulus
 * EN high from 0.3 us for 40 cycles, then low for 20 cycles with CLK running

@@ -48,8 +48,9 @@ Xtrim4 TRIM_SOURCE4 vssd vssd vddd vddd trim4 sky130_fd_sc_hd__inv_1
 Xtrim5 TRIM_SOURCE5 vssd vssd vddd vddd trim5 sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- first integrator
+* power-up clamp off, summing-node reset with rst
 Xint1 vdda vssa vddd vssd inp inn vrefp vrefn vcmi vcmo vbp vcp vcn vbn
-+ p1 p1b p1d p1db p2 p2b p2d p2db dac1 dac1b dac0 dac0b rst rstb
++ p1 p1b p1d p1db p2 p2b p2d p2db dac1 dac1b dac0 dac0b rst rstb vssd rst rstb
 + trim0 trim1 trim2 trim3 trim4 trim5 V1P V1N int1
 
 * ---------------------------------------------------------------- load and wires

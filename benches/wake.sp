@@ -5,6 +5,8 @@
 
 * The sequencer as kit cells at transistor level, for its timing and leakage
 .include ../build/rtl/sequencer.spice
+* breakpoints at the clock edges while the clock generator is held
+Xmarks 0 clock_edge_marks
 
 * ---------------------------------------------------------------- stimulus
 * Zero differential input, EN rising at 0.3 us, 130 cycles in all
@@ -60,7 +62,8 @@ meas tran tail2_final  avg tail2  from=t_last  to=40.95u
 meas tran ibias_valid  avg ibias  from=t_valid to=t_valid_end
 meas tran ibias_final  avg ibias  from=t_last  to=40.95u
 
-* input common modes at the end, lowest summing nodes before and after DVALID
+* input common modes at the end, lowest and highest summing nodes before
+* and after DVALID
 let incm1_final   = 1e3
 let incm2_final   = 1e3
 let sum1p_waking  = 1e3
@@ -71,6 +74,14 @@ let sum1p_running = 1e3
 let sum1n_running = 1e3
 let sum2p_running = 1e3
 let sum2n_running = 1e3
+let sum1p_waking_high  = -1e3
+let sum1n_waking_high  = -1e3
+let sum2p_waking_high  = -1e3
+let sum2n_waking_high  = -1e3
+let sum1p_running_high = -1e3
+let sum1n_running_high = -1e3
+let sum2p_running_high = -1e3
+let sum2n_running_high = -1e3
 meas tran incm1_final   avg incm1 from=t_last to=40.95u
 meas tran incm2_final   avg incm2 from=t_last to=40.95u
 meas tran sum1p_waking  min v(xdut.xint1.sump) from=t_enable to=t_valid
@@ -81,11 +92,23 @@ meas tran sum1p_running min v(xdut.xint1.sump) from=t_valid  to=40.95u
 meas tran sum1n_running min v(xdut.xint1.sumn) from=t_valid  to=40.95u
 meas tran sum2p_running min v(xdut.xint2.sump) from=t_valid  to=40.95u
 meas tran sum2n_running min v(xdut.xint2.sumn) from=t_valid  to=40.95u
+meas tran sum1p_waking_high  max v(xdut.xint1.sump) from=t_enable to=t_valid
+meas tran sum1n_waking_high  max v(xdut.xint1.sumn) from=t_enable to=t_valid
+meas tran sum2p_waking_high  max v(xdut.xint2.sump) from=t_enable to=t_valid
+meas tran sum2n_waking_high  max v(xdut.xint2.sumn) from=t_enable to=t_valid
+meas tran sum1p_running_high max v(xdut.xint1.sump) from=t_valid  to=40.95u
+meas tran sum1n_running_high max v(xdut.xint1.sumn) from=t_valid  to=40.95u
+meas tran sum2p_running_high max v(xdut.xint2.sump) from=t_valid  to=40.95u
+meas tran sum2n_running_high max v(xdut.xint2.sumn) from=t_valid  to=40.95u
 let failures = (incm1_final gt 100) + (incm2_final gt 100)
 let failures = failures + (sum1p_waking gt 100) + (sum1n_waking gt 100)
 let failures = failures + (sum2p_waking gt 100) + (sum2n_waking gt 100)
 let failures = failures + (sum1p_running gt 100) + (sum1n_running gt 100)
 let failures = failures + (sum2p_running gt 100) + (sum2n_running gt 100)
+let failures = failures + (sum1p_waking_high lt -100) + (sum1n_waking_high lt -100)
+let failures = failures + (sum2p_waking_high lt -100) + (sum2n_waking_high lt -100)
+let failures = failures + (sum1p_running_high lt -100) + (sum1n_running_high lt -100)
+let failures = failures + (sum2p_running_high lt -100) + (sum2n_running_high lt -100)
 if failures gt 0
   echo "error: $&failures measures failed"
   quit 1
@@ -114,10 +137,16 @@ let int1_sum_min_waking_v  = (sum1p_waking lt sum1n_waking) ? sum1p_waking : sum
 let int2_sum_min_waking_v  = (sum2p_waking lt sum2n_waking) ? sum2p_waking : sum2n_waking
 let int1_sum_min_running_v = (sum1p_running lt sum1n_running) ? sum1p_running : sum1n_running
 let int2_sum_min_running_v = (sum2p_running lt sum2n_running) ? sum2p_running : sum2n_running
+let int1_sum_max_waking_v  = (sum1p_waking_high gt sum1n_waking_high) ? sum1p_waking_high : sum1n_waking_high
+let int2_sum_max_waking_v  = (sum2p_waking_high gt sum2n_waking_high) ? sum2p_waking_high : sum2n_waking_high
+let int1_sum_max_running_v = (sum1p_running_high gt sum1n_running_high) ? sum1p_running_high : sum1n_running_high
+let int2_sum_max_running_v = (sum2p_running_high gt sum2n_running_high) ? sum2p_running_high : sum2n_running_high
 
 print wake_us cm1_error_mv cm2_error_mv bias_error_pct
 print ota1_input_cm_v ota2_input_cm_v supply_ua tail1_ua tail2_ua
 print ota1_input_cm_end_v ota2_input_cm_end_v
 print int1_sum_min_waking_v int1_sum_min_running_v
 print int2_sum_min_waking_v int2_sum_min_running_v
+print int1_sum_max_waking_v int1_sum_max_running_v
+print int2_sum_max_waking_v int2_sum_max_running_v
 .endc

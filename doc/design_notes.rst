@@ -171,7 +171,7 @@ The power-up dip of the summing nodes is not changed by the fix. VCMI itself
 falls below ground within 0.5 us of EN, and the reset holds every summing
 node on it. The lowest summing node from EN to DVALID was -0.69 V (int1) and
 -0.65 V (int2) at tt, -0.52 V and -0.43 V at ss_cold, and -0.65 V and
--0.56 V at ff_hot, against a floor of -0.1 V. That fault stays open.
+-0.56 V at ff_hot, against a floor of -0.1 V. Note 1.9 gives the fix.
 
 1.8 Regular-Vt reference switches
 ---------------------------------
@@ -312,6 +312,233 @@ The OTA1 common-mode error at ff_hot rose from 6.8 mV to 11.2 mV (limit
 mode falls from 28 mV above VCMO in the first cycle to 20 mV above it within
 about ten cycles. The error therefore lies in the settling of the OTA1
 common-mode loop after the reset, and its cause is not analysed yet.
+
+1.9 Summing nodes at power-up
+-----------------------------
+
+In power-down the clock generator rests in phase 2, the OTA outputs float
+near 1.6 V, and VCMI, VCMO and every summing node sit at 0 V. VCMI comes
+from the resistor string of the bias cell with about 2 pF on it. The reset
+tied every summing node to VCMI from EN on. The first phase 1, 0.06 us after
+EN, moved the Cs1 bottom plates while VCMI was still near 0 V and took VCMI
+and all four summing nodes to about -0.3 V. While the bias and the CMFB
+started, the OTA outputs then swung from about 1.7 V to 0.05 V and pulled the
+summing nodes through Ci to about -0.6 V, where the switch junctions conduct
+(waveforms of a copy of the wake run at ff_hot). The lowest summing node from
+EN to DVALID was -0.611 V (int1) and -0.581 V (int2) at ff_hot
+(``signoff sim signoff/onasigma.toml wake --corner ff_hot``).
+
+Each summing node of int1 and int2 now has an nfet to VSSA, and the
+summing-node reset switches have their own control, apart from the OTA
+output shorts and the CMFB preset. The table lists the sequencer outputs
+that drive the integrators.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - High
+     - Drives
+   * - RST, RST_B
+     - from EN to DVALID, and in power-down
+     - the OTA output shorts and the CMFB preset, as before
+   * - CLAMP
+     - from EN to the end of the clamp interval, and in power-down
+     - the nfet from each summing node to VSSA, 8/0.15 in int1 and 1/0.15 in int2
+   * - SUMRST, SUMRST_B
+     - from the end of the clamp interval to DVALID
+     - the switches from each summing node to VCMI
+
+The sequencer counts four intervals after its two-cycle synchroniser, and
+DVALID still rises 21 cycles after EN. A third clock gate, fed by the enable
+gate, holds the clock generator in phase 2 while the phase clock is held, so
+no bottom plate moves then. The table gives the intervals in counted cycles.
+At ff_hot, with EN at 0.30 us, the first phase 1 comes at 1.90 us, the
+clamp opens at 2.52 us, the clock restarts at 4.40 us and DVALID rises at
+6.90 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - Cycles
+     - Phase clock
+     - Summing nodes
+     - Purpose
+   * - Hold
+     - 0 to 3
+     - held
+     - at VSSA
+     - the bias and VCMI come up, and the start-up swing of the OTA outputs lands on the clamp
+   * - Clamp
+     - 4 and 5
+     - running
+     - at VSSA
+     - the CMFB, preset in each phase 2, brings the OTA outputs from about 1.6 V to VCMO
+   * - Charge
+     - 6 to 11
+     - held
+     - on VCMI
+     - VCMI charges Ci to VCMO - VCMI with no reference step on the nodes
+   * - Reset
+     - 12 to 19
+     - running
+     - on VCMI
+     - the differential reset of 1.7
+
+Two shorter orders failed first. With one hold of six cycles and then the
+usual reset, the summing nodes joined VCMI while the OTA outputs still stood
+near 1.6 V, where the stale CMFB capacitors had left them. When the clock
+started, the CMFB pulled the outputs to VCMO, and the lowest summing node
+was -0.431 V (int1) and -0.286 V (int2) at ff_hot. With the clamp interval
+added but the clock running on through the release, the charge of Ci took
+VCMI from about 0.4 V to 0.1 V, and the reference step of each phase 2,
+about 0.2 V on a summing node in reset at ss_cold, then took int1 to
+-0.110 V at ss_cold, -0.078 V at tt and -0.060 V at ff_hot. The clock is
+therefore held while VCMI charges the nodes, and it is held before the
+release, so the last reference step lands on the clamp. That step took a
+node to -0.080 V at ss_cold with a 4/0.15 clamp and to -0.056 V at 8/0.15.
+
+After the release VCMI falls to 0.143 V at ff_hot and 0.098 V at ss_cold,
+and it is back at 0.55 V and 0.41 V when the clock restarts (copies of the
+runs below with the summing nodes written out). wake now prints the highest
+summing node as well, and signoff/onasigma.toml holds each lowest node to at
+least -0.1 V and each highest node to at most 1.99 V, 0.1 V above the highest
+supply of the corners. The table gives the wake figures before the change at
+ff_hot and after it at each corner. Each column is one run of
+``signoff sim signoff/onasigma.toml wake --corner X``, and the highest nodes
+were not printed before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot, before
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Enable to DVALID (us)
+     - 6.595
+     - 6.596
+     - 6.596
+     - 6.595
+   * - OTA1 common-mode error (mV)
+     - 11.19
+     - 0.65
+     - 4.36
+     - 11.90
+   * - OTA2 common-mode error (mV)
+     - 9.29
+     - 3.42
+     - 6.88
+     - 10.36
+   * - Bias error (%)
+     - 0.099
+     - 0.085
+     - 0.120
+     - 0.123
+   * - Lowest int1 summing node, EN to DVALID (V)
+     - -0.611
+     - -0.051
+     - -0.056
+     - -0.047
+   * - Lowest int2 summing node, EN to DVALID (V)
+     - -0.581
+     - -0.014
+     - -0.010
+     - -0.025
+   * - Lowest int1 summing node after DVALID (V)
+     - 0.280
+     - 0.243
+     - 0.195
+     - 0.281
+   * - Lowest int2 summing node after DVALID (V)
+     - 0.469
+     - 0.435
+     - 0.390
+     - 0.469
+   * - Highest int1 summing node, EN to DVALID (V)
+     -
+     - 0.800
+     - 0.757
+     - 0.863
+   * - Highest int2 summing node, EN to DVALID (V)
+     -
+     - 0.648
+     - 0.621
+     - 0.704
+   * - Highest int1 summing node after DVALID (V)
+     -
+     - 0.911
+     - 0.857
+     - 0.961
+   * - Highest int2 summing node after DVALID (V)
+     -
+     - 0.698
+     - 0.684
+     - 0.716
+   * - OTA1 input common mode at DVALID (V)
+     - 0.638
+     - 0.595
+     - 0.564
+     - 0.638
+   * - OTA2 input common mode at DVALID (V)
+     - 0.626
+     - 0.588
+     - 0.563
+     - 0.625
+
+The other benches that the change reaches gave the figures below, each
+from one run of ``signoff sim signoff/onasigma.toml BENCH --corner X`` with
+the bench and corner of its row. bit_timing now feeds the clock generator
+through two clock gates in series, as the sequencer does, and DOUT follows
+the rising edge of CLK by 7.28 ns, 10.88 ns and 5.36 ns at tt, ss_cold and
+ff_hot, against 7.2 ns, 10.8 ns and 5.3 ns through one gate. The power-down
+current at tt rose from 55 nA (1.8) to 58 nA with the third clock gate and
+the clamps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench, corner
+     - After the change
+   * - Active power
+     - power, tt
+     - 0.316 mW
+   * - Power-down current
+     - power, tt
+     - 58 nA
+   * - Converting DC, worst error
+     - convert_dc, tt
+     - 0.073 %
+   * - First-integrator settling error
+     - int1_settle, tt
+     - 0.037 %
+   * - Lowest summing node of the worst step
+     - int1_settle, tt
+     - -0.090 V
+   * - Trim range, positive and negative
+     - trim_sweep, tt
+     - 22.33 mV, 22.36 mV
+   * - Smallest and largest trim step
+     - trim_sweep, tt
+     - 0.714 mV, 0.732 mV
+   * - OTA1 phase margin, CMFB phase margin
+     - ota1_loop, tt
+     - 89.7 deg, 86.0 deg
+   * - OTA2 phase margin, CMFB phase margin
+     - ota2_loop, tt
+     - 90.0 deg, 87.9 deg
+   * - DAC bit hold
+     - bit_timing, tt, ss_cold, ff_hot
+     - 0.358, 0.469, 0.298 ns
+   * - Clock gap
+     - bit_timing, tt, ss_cold, ff_hot
+     - 3.63, 5.40, 2.62 ns
+   * - DOUT after the rising edge of CLK
+     - bit_timing, tt, ss_cold, ff_hot
+     - 7.28, 10.88, 5.36 ns
 
 2 Simulation
 ============
@@ -528,3 +755,23 @@ currents that carry no charge that matters here. An abstol of 0.1 nA cut the
 iterations by a third and int1_settle's CPU at ss_cold by a factor of five,
 and moved no figure by more than the run-to-run scatter of the tolerances
 (0.02 mV on a trim weight, 0.001 % on the settling error).
+
+2.8 Sequencer count while the phase clock is held
+-------------------------------------------------
+
+The first wake run with the phase clock held read an enable-to-DVALID time
+of 30.97 us at ff_hot, because the counter skipped and repeated counts. The
+kit flip-flops hold about 2 fC on their internal nodes, below the default
+charge tolerance of 10 fC, so the step at their clock edges is limited only
+by the rest of the circuit. While the clock generator runs, its own edges do
+that. While it is held, nothing else moves at the clock edges, and two
+timepoints of 0.26 ns and 0.52 ns spanned an edge, with a flip-flop output
+changing before its clock. ``chgtol=1e-16`` and a 1 ns step limit each
+restored the count, but raised the CPU of wake at ff_hot to 995 s and 605 s,
+against 433 s before the hold was added. wake and power now instantiate
+clock_edge_marks (benches/stimulus.spice), a source that places four
+breakpoints 0.5 ns apart at each edge of the clock source for the first 25
+cycles. The counter then counts at every corner, and wake costs 551 s, 546 s
+and 472 s at tt, ss_cold and ff_hot
+(``/usr/bin/time signoff sim signoff/onasigma.toml wake --corner X``). The
+conversion benches run the flip-flops in Icarus and need no marks.

@@ -5,7 +5,7 @@
 
 * ---------------------------------------------------------------- network
 .subckt int1_network VDDA VSSA VDDD VSSD INP INN VREFP VREFN VCMI
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB
++ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB CLAMP SUMRST SUMRSTB
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SUMP SUMN V1P V1N
 
 * P path: sampling switches
@@ -79,9 +79,18 @@ XCiN_19 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 XCiN_20 SUMN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 
 * differential reset
-Xrstp SUMP VCMI RST RSTB VDDA VSSA tgate_small
-Xrstn SUMN VCMI RST RSTB VDDA VSSA tgate_small
+Xrstp SUMP VCMI SUMRST SUMRSTB VDDA VSSA tgate_small
+Xrstn SUMN VCMI SUMRST SUMRSTB VDDA VSSA tgate_small
 Xrsto V1P V1N RST RSTB VDDA VSSA tgate_small
+
+* Power-up clamp to VSSA. While the bias starts, the OTA outputs slew by
+* about 1.6 V and drive about 80 uA through each Ci, and with the phase clock
+* running each reference step lands on the clamp. At 4/0.15 a step took the
+* node to -0.08 V at ss_cold, so 8/0.15 (about 100 Ohm).
+XMclampp SUMP CLAMP VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
++ nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0 mult=1 m=1
+XMclampn SUMN CLAMP VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
++ nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0 mult=1 m=1
 
 * trim DAC
 Xtrim VDDA VSSA VDDD VSSD VREFP VREFN VCMI TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
@@ -107,10 +116,10 @@ Cwv1n  V1N VSSA 50f
 
 * ---------------------------------------------------------------- integrator
 .subckt int1 VDDA VSSA VDDD VSSD INP INN VREFP VREFN VCMI VCMO VBP VCP VCN VBN
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB
++ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB CLAMP SUMRST SUMRSTB
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 V1P V1N
 Xnetwork VDDA VSSA VDDD VSSD INP INN VREFP VREFN VCMI
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB
++ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB CLAMP SUMRST SUMRSTB
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SUMP SUMN V1P V1N int1_network
 
 * p summing node on the inverting input, so V1P rises with INP

@@ -5,7 +5,8 @@
 
 * ---------------------------------------------------------------- network
 .subckt int2_network VDDA VSSA V1P V1N VREFP VREFN VCMI VCMO
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB SUMP SUMN V2P V2N
++ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB CLAMP SUMRST SUMRSTB
++ SUMP SUMN V2P V2N
 
 * P path: Cs2 samples V1P
 XinP   V1P BOTSP P1D P1DB VDDA VSSA tgate_small
@@ -80,9 +81,15 @@ XcmfbP BOTFP VCMO P1D P1DB VDDA VSSA tgate_small
 XcmfbN BOTFN VCMO P1D P1DB VDDA VSSA tgate_small
 
 * differential reset
-Xrstp SUMP VCMI RST RSTB VDDA VSSA tgate_small
-Xrstn SUMN VCMI RST RSTB VDDA VSSA tgate_small
+Xrstp SUMP VCMI SUMRST SUMRSTB VDDA VSSA tgate_small
+Xrstn SUMN VCMI SUMRST SUMRSTB VDDA VSSA tgate_small
 Xrsto V2P V2N RST RSTB VDDA VSSA tgate_small
+
+* Power-up clamp to VSSA. Ci is a tenth of the int1 Ci, so 1/0.15.
+XMclampp SUMP CLAMP VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMclampn SUMN CLAMP VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 * estimated wire loads
 Cwsump SUMP VSSA 20f
@@ -93,9 +100,10 @@ Cwv2n  V2N VSSA 30f
 
 * ---------------------------------------------------------------- integrator
 .subckt int2 VDDA VSSA V1P V1N VREFP VREFN VCMI VCMO VBP VCP VCN VBN
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB V2P V2N
++ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB CLAMP SUMRST SUMRSTB V2P V2N
 Xnetwork VDDA VSSA V1P V1N VREFP VREFN VCMI VCMO
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB SUMP SUMN V2P V2N int2_network
++ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB CLAMP SUMRST SUMRSTB
++ SUMP SUMN V2P V2N int2_network
 
 * p summing node on the inverting input, so V2P rises with V1P
 Xota VDDA VSSA SUMN SUMP V2P V2N V2P V2N VBP VCP VCN VBN VCMO P1 P1B P2 P2B RST RSTB ota2

@@ -12,16 +12,17 @@
 
 * ---------------------------------------------------------------- control
 * Each bench includes the sequencer netlist that it needs.
-Xsequencer CLK EN GCLK PD PDB RST RSTB DVALID VDDD VSSD sequencer
+Xsequencer CLK EN GCLK PD PDB RST RSTB CLAMP SUMRST SUMRSTB DVALID VDDD VSSD sequencer
 Xbias      VDDA VSSA IBIAS PD PDB VBP VCP VCN VBN VCMI VCMO bias
 Xclkgen    VDDD VSSD GCLK P1 P1B P1D P1DB P2 P2B P2D P2DB clkgen
 
 * ---------------------------------------------------------------- loop filter
 Xint1 VDDA VSSA VDDD VSSD INP INN VREFP VREFN VCMI VCMO VBP VCP VCN VBN
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB
++ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB CLAMP SUMRST SUMRSTB
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 V1P V1N int1
 Xint2 VDDA VSSA V1P V1N VREFP VREFN VCMI VCMO VBP VCP VCN VBN
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB V2P V2N int2
++ P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB CLAMP SUMRST SUMRSTB
++ V2P V2N int2
 Xadder VDDA VSSA V1P V1N V2P V2N VCMO P1 P1B P1D P1DB P2D P2DB QP QN adder
 
 * ---------------------------------------------------------------- quantizer
