@@ -133,7 +133,7 @@ trim_mismatch: all
 
 # CPU time of every bench at every corner, for the CI time table
 times: all
-	bash scripts/bench_times.sh 4
+	bash scripts/bench_times.sh 5
 
 clean:
 	rm -rf build/cells build/rtl build/signoff

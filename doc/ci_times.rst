@@ -5,17 +5,23 @@ CI time table
 1 Budgets
 =========
 
-The plan allows 1.5 s of CPU per clock cycle for a whole-circuit run and
-0.3 s for a first-integrator run, and CI aims at 30 minutes on 8 cores. Both
-per-cycle budgets are missed on the schematic, and the misses stand in
-signoff/pending as the project's own rows.
+The whole CI run may cost at most 2.5 CPU-hours of simulation, and no
+single ngspice run may take over 15 minutes, so that CI stays under 30
+minutes on 8 cores and under its 120-minute limit on 2 cores. The plan also
+sets targets per clock cycle of 1.5 s of CPU for a whole-circuit run and
+0.3 s for a first-integrator run. Both targets are missed on the schematic,
+and the misses stand in signoff/pending as the project's own rows.
 
-2 Measured costs
-================
+2 Cost of every bench
+=====================
 
-The table gives the CPU time of single runs, each timed as the user time of
-the ``signoff sim`` command named beside it. A cycle is one 312.5 ns clock
-cycle, and the time includes the operating point and signoff's own start-up.
+``make times`` (run on 2026-12-23) runs ``signoff sim signoff/onasigma.toml
+BENCH --corner X`` once for every bench at every corner of its rows, five
+at a time on this machine, and times each with /usr/bin/time, which counts
+the ngspice sessions that signoff waits for (scripts/bench_times.sh). The
+figures are CPU seconds of those loaded runs. The trim_search line holds
+its 24 points of eight mismatch samples at -40 C, 27 C and 85 C. Each
+conversion bench holds two ngspice sessions of 344 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -26,106 +32,168 @@ cycle, and the time includes the operating point and signoff's own start-up.
      - Cycles
      - CPU (s)
      - CPU per cycle (s)
-     - Budget (s)
-     - Run
+   * - convert_sine
+     - whole
+     - tt
+     - 688
+     - 1080
+     - 1.57
+   * - convert_dc
+     - whole
+     - tt
+     - 688
+     - 1085
+     - 1.58
+   * - convert_dc
+     - whole
+     - ss_cold
+     - 688
+     - 1145
+     - 1.66
+   * - convert_dc
+     - whole
+     - ff_hot
+     - 688
+     - 1011
+     - 1.47
    * - wake
      - whole
      - tt
-     - 130
-     - 348
-     - 2.68
-     - 1.5
-     - ``signoff sim signoff/onasigma.toml wake --corner tt``
+     - 64
+     - 220
+     - 3.44
    * - wake
      - whole
      - ss_cold
-     - 130
-     - 360
-     - 2.77
-     - 1.5
-     - ``signoff sim signoff/onasigma.toml wake --corner ss_cold``
+     - 64
+     - 267
+     - 4.18
    * - wake
      - whole
      - ff_hot
-     - 130
-     - 315
-     - 2.43
-     - 1.5
-     - ``signoff sim signoff/onasigma.toml wake --corner ff_hot``
+     - 64
+     - 227
+     - 3.54
    * - power
      - whole
      - tt
      - 61
-     - 133
-     - 2.18
-     - 1.5
-     - ``signoff sim signoff/onasigma.toml power --corner tt``
+     - 154
+     - 2.52
    * - power
      - whole
      - ff_hot
      - 61
-     - 138
-     - 2.26
-     - 1.5
-     - ``signoff sim signoff/onasigma.toml power --corner ff_hot``
-   * - bias_startup
-     - bias, both integrators in reset
+     - 109
+     - 1.79
+   * - ota1_loop
+     - OTA1 with its loads
      - tt
-     - 26.6
-     - 37 to 43
-     - 1.38 to 1.62
-     - none
-     - ``signoff sim signoff/onasigma.toml bias_startup --corner tt``
-   * - bias_startup
-     - bias, both integrators in reset
+     - ac and op
+     - 10
+     - 
+   * - ota1_loop
+     - OTA1 with its loads
      - ss_cold
-     - 26.6
-     - 33.5
-     - 1.26
-     - none
-     - ``signoff sim signoff/onasigma.toml bias_startup --corner ss_cold``
-   * - bias_startup
-     - bias, both integrators in reset
+     - ac and op
+     - 5
+     - 
+   * - ota1_loop
+     - OTA1 with its loads
      - ff_hot
-     - 26.6
-     - 30.4
-     - 1.14
-     - none
-     - ``signoff sim signoff/onasigma.toml bias_startup --corner ff_hot``
+     - ac and op
+     - 8
+     - 
+   * - ota2_loop
+     - OTA2 with its loads
+     - tt
+     - ac and op
+     - 10
+     - 
+   * - ota2_loop
+     - OTA2 with its loads
+     - ss_cold
+     - ac and op
+     - 2
+     - 
+   * - ota2_loop
+     - OTA2 with its loads
+     - ff_hot
+     - ac and op
+     - 4
+     - 
    * - int1_settle
      - first integrator
      - tt
-     - 10.6
-     - 12.3 to 14.2
-     - 1.16 to 1.34
-     - 0.3
-     - the same deck from a scratch configuration, ``signoff sim``
+     - 14.6
+     - 36
+     - 2.48
    * - int1_settle
      - first integrator
      - ss_cold
-     - 10.6
-     - 11.1
-     - 1.05
-     - 0.3
-     - as above
+     - 14.6
+     - 92
+     - 6.32
    * - int1_settle
      - first integrator
      - ff_hot
-     - 10.6
-     - 9.5
-     - 0.90
-     - 0.3
-     - as above
+     - 14.6
+     - 31
+     - 2.14
+   * - trim_sweep
+     - first integrator
+     - tt
+     - 101
+     - 169
+     - 1.67
+   * - trim_sweep
+     - first integrator
+     - ss_cold
+     - 101
+     - 347
+     - 3.44
+   * - trim_sweep
+     - first integrator
+     - ff_hot
+     - 101
+     - 161
+     - 1.59
    * - trim_search
      - first integrator
-     - tt, -40 C, one sample
-     - 312
-     - 374 to 458
-     - 1.20 to 1.47
-     - 0.3
-     - ``signoff sim`` of the trim_search command bench, printed as cpu_s
+     - tt, 8 samples, 3 temperatures
+     - 1416
+     - 1465
+     - 1.03
+   * - bit_timing
+     - clock, comparator, latch
+     - tt
+     - 15.8
+     - 52
+     - 3.28
+   * - bit_timing
+     - clock, comparator, latch
+     - ss_cold
+     - 15.8
+     - 52
+     - 3.27
+   * - bit_timing
+     - clock, comparator, latch
+     - ff_hot
+     - 15.8
+     - 46
+     - 2.94
 
-3 Whole-circuit settings
+The sum over every bench is 7789 s of CPU, 2.16 CPU-hours,
+against the budget of 2.5. The longest single ngspice session is a
+conversion run of 584 s of CPU, 9.7
+minutes, against 15.
+
+3 Clean-clone run
+=================
+
+CLEAN_CLONE_PLACEHOLDER
+
+4 Whole-circuit settings
 ========================
 
 The whole-circuit decks run KLU with Gear integration at a 5 ns step. The
@@ -133,8 +201,10 @@ first runs used the default trapezoidal rule and cost 2.8 s per cycle. A
 truncation-error factor of 15 brought that to about 1 s per cycle, but the
 trapezoidal rule then rang on the kit flip-flops and the comparator, and the
 sequencer lost or gained counts at ff_hot even with ``chgtol=1e-16`` and
-``xmu=0.3``. Gear counted correctly at every corner, and it costs 2.5 s to
-2.8 s per cycle. Design notes 2.1 and 2.2 give the details.
-
-The whole ``make test`` in a clean clone took about 80 minutes on 8 cores on
-2026-12-22, and trim_sweep at ss_cold timed out at its 60-minute limit.
+``xmu=0.3``. Gear counted correctly at every corner. wake and power keep the
+synthesised sequencer as kit cells at transistor level, with breakpoints at
+the clock edges while the phase clock is held (design note 2.8). The
+conversion benches run its flip-flops and logic event-driven in Icarus
+through d_cosim, with the clock gates and the cells that drive the analog
+blocks kept as kit transistors, at a truncation-error factor of 10. Design
+notes 2.1, 2.2 and 2.9 give the details.

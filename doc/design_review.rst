@@ -2,15 +2,16 @@
 Design review
 =============
 
-1 Findings
-==========
+1 Findings of the plan
+======================
 
 The plan was reviewed before design work by reading and hand calculation, and
 a second reading found one more case in the bit timing. Each finding below was
 worked as a failing case. The table gives its severity, the fix carried by the
 design, the run that covers it and the figure of that run. Every figure is a
-schematic figure at the typical corner (tt, 1.8 V, 27 C) unless the row says
-otherwise.
+schematic figure from ``make times`` (run on 2026-12-23), which runs
+``signoff sim signoff/onasigma.toml BENCH --corner X`` for every bench at every
+corner of its rows.
 
 .. list-table::
    :header-rows: 1
@@ -25,17 +26,17 @@ otherwise.
      - The integrator reset shorted Ci, which left the OTA1 input at VCMO at ss_cold, where the PMOS pair is cut off, and gave wrong bits for about 13 cycles after DVALID.
      - Serious
      - Differential reset: the summing nodes go to VCMI and the two outputs of each OTA are shorted, so Ci holds VCMO - VCMI. The CMFB capacitors are preset during the reset.
-     - wake prints both OTA input common modes at DVALID. Schematic: 0.594 V and 0.585 V at tt, 0.564 V and 0.560 V at ss_cold (``signoff sim signoff/onasigma.toml wake``). The agreement bench waits for the model.
+     - wake prints both OTA input common modes at DVALID: 0.595 V and 0.588 V at tt, 0.564 V and 0.563 V at ss_cold, 0.638 V and 0.625 V at ff_hot. The agreement bench waits for the model.
    * - R2
      - A single trim coupling capacitor steered by the sign bit carried the 45 mV between the summing nodes and VCMI to one side, so the step across zero broke the step and monotonic rows.
      - Serious
      - One divider and coupling capacitor per side, both switched onto their summing nodes every cycle. The sign bit only chooses which divider steps.
-     - trim_sweep prints the steps from -1 to 0 and from 0 to +1: 0.72 mV and 0.72 mV at tt, 0.71 mV and 0.69 mV at ff_hot (``signoff run``); the ss_cold run did not finish within its 60-minute limit.
+     - trim_sweep prints the steps from -1 to 0 and from 0 to +1: 0.718 mV and 0.722 mV at tt, 0.723 mV and 0.730 mV at ss_cold, 0.714 mV and 0.712 mV at ff_hot.
    * - R3
      - OTA1 at 60 uA could not slew the worst step (bit against 0.9 of full scale) and settle to 0.1 % within phase 2 at ss_cold.
      - Serious
      - OTA1 at 120 uA with a 60 uA tail, and a 0.75 pF fixed load across its outputs (see R5).
-     - int1_settle at ss_cold: slewing time 72.8 ns, settling error 0.025 % (``signoff sim signoff/onasigma.toml int1_settle --corner ss_cold``).
+     - int1_settle prints the slewing time of the worst step: 72.6 ns at ss_cold. Its error against the ideal charge, 0.120 %, misses the row (C3).
    * - R4
      - A long pfet_01v8 pair has a threshold near 1.17 V at ss_cold, which left the OTA1 tail with no headroom at VCMI = 0.4 V.
      - Serious
@@ -45,17 +46,17 @@ otherwise.
      - At the start of phase 2 a summing node takes about 0.6 of its bottom-plate step, fell to -0.39 V, and off switches then conduct.
      - Serious
      - VCMI near 0.6 V and a fixed load of 0.75 pF across the OTA1 outputs, which lowers the share of the step that reaches the node.
-     - int1_settle prints the lowest summing-node voltage (-0.046 V at ff_hot, -0.089 V at tt, -0.157 V at ss_cold) and the charge error of steps of 0.5 and 0.9 of full scale with either bit (worst 7.7 fC at ff_hot).
+     - int1_settle prints the lowest summing-node voltage (-0.038 V at ff_hot, -0.090 V at tt, -0.180 V at ss_cold) and the charge error of each step (worst 8.1 fC at ff_hot). The ss_cold dip is below the plan's -0.1 V, and the off switches there stay at least 0.4 V below threshold.
    * - R6
      - The IBIAS pin was clamped in power-down, so the 5 uA reference kept flowing.
      - Serious
      - A series switch opens IBIAS in power-down. A start-up follower, itself opened in power-down, lifts VCN while the pin stands high.
-     - power prints the current of every pin in power-down with the reference left on: 2.7 nA on VDDA, 28.6 nA on VDDD, 48.5 nA on VREFP and 0.002 nA into IBIAS at tt, 80 nA in all (``signoff run``).
+     - power prints the current of every pin in power-down with the reference left on: 5.6 nA on VDDA, 28.7 nA on VDDD, 23.7 nA on VREFP and 0.002 nA into IBIAS at tt, 0.058 uA in all.
    * - R7
      - Sweeping all 63 codes for each trim_search point would take about 15,000 s of CPU.
      - Serious
-     - One ngspice session a point with code 0, the five weights of the needed sign and the chosen code, 256 first-integrator cycles in all.
-     - The CI time table gives the measured cost per cycle of the whole circuit and of the first integrator.
+     - One ngspice session a point with code 0, the five weights of the needed sign and the chosen code.
+     - The 24 points of trim_search cost 1465 s of CPU in all (CI time table).
    * - R8
      - The port table allowed an input common mode of 0.9 V plus or minus 0.15 V.
      - Moderate
@@ -65,17 +66,71 @@ otherwise.
      - The new bit could reach the DAC switches while the delayed phase 2 still held them on, so a Cs1 top plate floated below ground and Ci1 lost charge whenever the bit changed.
      - Serious
      - A hold latch in srlatch takes the bit only while phase 1 is high, which starts after the delayed phase 2 has fallen, and the DAC lines are gated by the delayed phase 2. The order is stated in clkgen, comparator and srlatch.
-     - bit_timing prints bit_hold_ns, the time from the fall of the delayed phase 2 to the first change of a DAC line: 0.34 ns, 0.45 ns and 0.29 ns at tt, ss_cold and ff_hot (``signoff run``), a project row with a limit above 0. Without the hold latch it was -1.35 ns at tt.
+     - bit_timing prints bit_hold_ns, the time from the fall of the delayed phase 2 to the first change of a DAC line: 0.36 ns, 0.47 ns and 0.30 ns at tt, ss_cold and ff_hot, a project row with a limit above 0. Without the hold latch it was -1.35 ns at tt.
 
-2 Status
+2 Findings of the first circuit
+===============================
+
+The first circuit was read again as netlists and benches, with single runs
+and a clean-clone run of CI. The table gives each finding in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - C1
+     - The first-integrator benches read figures below the simulator's own error. At the default reltol the trim steps scattered from 0.48 mV to 0.98 mV at ff_hot, where every step carries the same charge.
+     - Serious
+     - Each bench whose figure is a small difference of node voltages states its tolerances, and ``make precision`` runs it with all of them tightened tenfold. trim_sweep measures +0, -0 and each binary weight of either sign and builds the other codes by superposition.
+     - Design note 2.7: tenfold tighter tolerances moved the largest trim step by 0.014 mV at most (tenth of margin 0.026 mV), the trimmed offset by 0.030 mV at most (0.104 mV) and the settling error by 0.0014 % at most. ``make records`` with 32 cycles a segment moved every trim figure by less than 0.06 mV (design note 2.6).
+   * - C2
+     - Nothing set the OTA2 input common mode after reset, and at ff_hot the OTA2 summing nodes drifted from 0.62 V to -0.04 V, which also missed the wake_bias row.
+     - Serious
+     - Each shorted bottom-plate pair is also switched to VCMO in the phase in which it is shorted (design note 1.7).
+     - wake prints both OTA input common modes at DVALID and at the end of its run: OTA2 0.625 V and 0.620 V at ff_hot, 0.588 V and 0.586 V at tt, 0.563 V and 0.572 V at ss_cold. wake_bias reads 0.10 %, 0.13 % and 0.14 % at tt, ss_cold and ff_hot.
+   * - C3
+     - int1_settle never reached the loop's v1 peaks, and it read its final value after Cs1 had left the summing node, which shows only about 0.84 of an unsettled step's error.
+     - Moderate
+     - Steps that end at +0.47 and -0.47 of full scale before the worst steps, and each step judged against the ideal charge (design note 2.5).
+     - int1_settle: 0.151 %, 0.120 % and 0.250 % at tt, ss_cold and ff_hot against 0.1 %. The row is missed, because OTA1's cascodes run out of headroom at the peaks (design note 1.9), and stands in signoff/pending. The charge-error table for the model is printed with it.
+   * - C4
+     - The trim search counted in steps of 1/N of full scale, twice as finely as a bitstream of N bits can.
+     - Moderate
+     - The stand-in search rounds to 2/N, and the window must be even. The production procedure on the model waits for the model.
+     - The trim procedure's tests (small_offset reads a 0.08 mV offset as zero counts at 2/N, where 1/N would give one).
+   * - C5
+     - CI cost about 7 CPU-hours, and trim_sweep at ss_cold ran past its 60-minute limit.
+     - Serious
+     - Records sized to their figures (trim_sweep by superposition, 8-cycle trim records, each conversion in two runs of 344 cycles), and the sequencer of the conversion benches run event-driven.
+     - The CI time table: 2.16 CPU-hours in all, the longest run 9.7 minutes.
+   * - C6
+     - The plan said the trim dividers reset to VCMI, where the circuit resets them to VSSA.
+     - Moderate
+     - The plan now says VSSA.
+     - None needed.
+   * - C7
+     - During power-up every summing node fell onto a junction clamp, -0.59 V to -0.69 V, before VCMI and the CMFB were up.
+     - Moderate
+     - Each summing node of int1 and int2 has an nfet to VSSA, and the summing-node reset switches have their own control. After its synchroniser the sequencer holds the phase clock for four cycles with the nodes clamped, runs it for two to bring the OTA outputs to VCMO, holds it for six while VCMI charges Ci, and then runs the usual reset for eight, so DVALID still rises 21 cycles after EN (design note 1.11).
+     - wake prints the lowest summing node of each integrator from EN to DVALID and after DVALID as project rows: int1 -0.051 V, -0.056 V and -0.047 V, int2 -0.014 V, -0.010 V and -0.025 V before DVALID at tt, ss_cold and ff_hot (limit -0.1 V).
+
+3 Status
 ========
 
 Every finding has its fix in the schematic, and every run named above is a
 bench of signoff/onasigma.toml that CI runs at each corner of its rows. The
-runs of R1, R3, R4, R5, R6 and S1 meet their rows on the schematic. The
-agreement run of R1 waits for the loop model, and the bias row of the wake
-bench is missed at ff_hot (2.23 % against 2 %), as signoff/pending records.
-The crossing runs at the input common-mode extremes of R2 and R4 have not
-been run yet. The CPU budget of R7 is missed: a whole-circuit run costs about
-2.7 s of CPU per cycle and a first-integrator run about 1 s, and both stand
-in signoff/pending as the project's own rows.
+runs of R1, R2, R4, R6, S1, C1, C2, C4, C5 and C7 meet their rows on the
+schematic. R3 and C3 fix what they were raised for, but the error against the
+ideal charge now shows a gain shortfall of OTA1 at the loop's peaks, and the
+settling row is missed at every corner and stands in signoff/pending. The
+ss_cold dip of R5 stays below the plan's -0.1 V, which no row holds. The
+agreement run of R1 and the production procedure of C4 wait for the loop
+model. The per-cycle CPU targets of R7 and C5 are missed (about 1.5 s a
+cycle for a whole-circuit conversion and 0.8 s to 2.1 s for the first
+integrator) and stand in signoff/pending as the project's own rows, while the
+binding budget of 2.5 CPU-hours is met.

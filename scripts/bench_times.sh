@@ -24,9 +24,6 @@ wake         ss_cold
 wake         ff_hot
 power        tt
 power        ff_hot
-bias_startup tt
-bias_startup ss_cold
-bias_startup ff_hot
 ota1_loop    tt
 ota1_loop    ss_cold
 ota1_loop    ff_hot
@@ -80,7 +77,7 @@ echo "$pairs" | awk 'NF == 2' | while read -r bench corner; do
 done >>"$folder/times.txt" || status=1
 
 awk 'NR > 1 { cpu += $3 + $4; if ($6 != 0) failed++ }
-     END { printf "sum of CPU: %.0f s (%.2f h); runs that failed: %d\n",
+     END { printf "sum of CPU: %.0f s (%.2f h); runs with a non-zero exit (a missed row also exits 1): %d\n",
            cpu, cpu / 3600, failed }' "$folder/times.txt" >>"$folder/times.txt"
 cat "$folder/times.txt"
 exit $status

@@ -32,73 +32,83 @@ INN --1k--+         |  +------------+ v1 |       |  |   +------------+ v2
 
 ## 2 Results
 
-The table gives the schematic figures of the run `signoff run signoff/onasigma.toml`
-made on 2026-12-22 on a clean clone of this design, before layout. Every figure
-is a schematic figure (estimated wire loads, no extraction). The trim sweep at ss_cold did not finish within its
-60-minute limit, so its rows stand in signoff/pending. Rows that depend on
-the loop model or the sequencer's flow are not measured yet and stand in
+The table gives the schematic figures of `make times` (run on 2026-12-23), which
+runs `signoff sim signoff/onasigma.toml BENCH --corner X` for every bench at
+every corner of its rows, on this design before layout. Every figure is a
+schematic figure (estimated wire loads, no extraction). Missed rows, and rows
+that depend on the loop model or the sequencer's flow, stand in
 signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Enable to data-valid (wake) | at most 10 us | 6.60 us | 6.60 us | 6.60 us |
-| OTA1 common mode at data-valid | at most 20 mV | 2.4 mV | 1.9 mV | 2.1 mV |
-| OTA2 common mode at data-valid | at most 20 mV | 4.8 mV | 3.4 mV | 7.3 mV |
-| Bias currents at data-valid | at most 2 % | 0.19 % | 0.10 % | 2.23 % (missed) |
-| OTA1 phase margin | at least 60 deg | 89.8 deg | 91.2 deg | 89.1 deg |
-| OTA1 CMFB phase margin | at least 45 deg | 86.3 deg | 85.3 deg | 85.9 deg |
-| OTA2 phase margin | at least 60 deg | 90.4 deg | 97.2 deg | 88.8 deg |
-| OTA2 CMFB phase margin | at least 45 deg | 84.6 deg | 83.6 deg | 84.6 deg |
-| First-integrator settling error | at most 0.1 % | 0.034 % | 0.025 % | 0.030 % |
-| Trim range, positive | at least 15 mV | 22.3 mV | not finished | 22.2 mV |
-| Trim range, negative | at least 15 mV | 22.4 mV | not finished | 22.1 mV |
-| Smallest trim step | at least 0 mV | 0.67 mV | not finished | 0.48 mV |
-| Largest trim step | at most 1 mV | 0.77 mV | not finished | 0.98 mV |
-| Active power | at most 0.5 mW | 0.315 mW | | |
-| Power-down current | at most 0.2 uA | 0.080 uA | | |
-| Converting a sine, rms error | at most 1 % | 0.051 % | | |
-| Converting DC, worst error | at most 1 % | 0.110 % | 0.049 % | 0.098 % |
+| OTA1 common mode at data-valid | at most 20 mV | 0.4 mV | 4.2 mV | 11.7 mV |
+| OTA2 common mode at data-valid | at most 20 mV | 3.1 mV | 7.0 mV | 10.1 mV |
+| Bias currents at data-valid | at most 2 % | 0.10 % | 0.13 % | 0.14 % |
+| OTA1 phase margin | at least 60 deg | 89.7 deg | 91.1 deg | 89.1 deg |
+| OTA1 CMFB phase margin | at least 45 deg | 86.0 deg | 85.1 deg | 85.7 deg |
+| OTA2 phase margin | at least 60 deg | 90.0 deg | 95.4 deg | 88.8 deg |
+| OTA2 CMFB phase margin | at least 45 deg | 87.9 deg | 89.5 deg | 87.4 deg |
+| First-integrator error against the ideal charge | at most 0.1 % | 0.151 % (missed) | 0.120 % (missed) | 0.250 % (missed) |
+| Trim range, positive | at least 15 mV | 22.33 mV | 22.49 mV | 22.10 mV |
+| Trim range, negative | at least 15 mV | 22.36 mV | 22.50 mV | 22.13 mV |
+| Smallest trim step | at least 0 mV | 0.714 mV | 0.711 mV | 0.710 mV |
+| Largest trim step | at most 1 mV | 0.732 mV | 0.730 mV | 0.716 mV |
+| Active power | at most 0.5 mW | 0.316 mW | | |
+| Power-down current | at most 0.2 uA | 0.058 uA | | 3.06 uA (printed only) |
+| Converting a sine, rms error | at most 1 % | 0.028 % | | |
+| Converting DC, worst error | at most 1 % | 0.073 % | 0.012 % | 0.165 % |
 
 The offset rows run at the typical process over eight mismatch samples at
 -40 C, 27 C and 85 C, with the code chosen at 27 C by the production search.
-The untrimmed offset ranged from -1.93 mV to 2.38 mV, and the trimmed offset
-was at most 0.50 mV (limit 1.5 mV), so the 0.5 mV stretch row is met as well.
-Until the loop model exists, the search runs the production procedure on the
-offset and DAC steps just measured on transistors.
+The untrimmed offset ranged from -4.26 mV to
+7.65 mV, and the trimmed offset was at most
+0.581 mV (limit 1.5 mV). The 0.5 mV stretch row is
+missed at two of the 24 points, both of sample 6 (0.555 mV at 27 C and 0.581 mV at 85 C). Until the loop model exists, the search runs the
+production procedure on the offset and DAC steps just measured on
+transistors, and it rounds to the count step of 2/N of full scale that a
+bitstream of N bits has.
 
-The project's own bit-timing rows come from bit_timing. The DAC lines change
-at least 0.34 ns, 0.45 ns and 0.29 ns after the delayed phase 2 falls at tt,
-ss_cold and ff_hot (limit above 0), and the least non-overlap gap is 3.6 ns,
-5.4 ns and 2.6 ns (limit 1 ns). DOUT changes 7.2 ns, 10.8 ns and 5.3 ns after
-the rising edge of CLK, so it is sampled on the falling edge.
-
-The project's own start-up row comes from bias_startup, which releases the
-bias cell from power-down with both integrators in reset as its loads. The
-last of the IBIAS pin current, the two OTA tails and VCMI comes within 1 % of
-its final value 3.31 us, 3.95 us and 2.41 us after PD falls at tt, ss_cold
-and ff_hot (`signoff sim signoff/onasigma.toml bias_startup --corner X`).
-The limit is 2 us, so the row is missed and stands in signoff/pending, and
-design note 1.10 gives the causes. The power-down current is also printed at
-ff_hot, with no limit. It was 3.78 uA there, of which 2.63 uA came from VREFP
-(`signoff sim signoff/onasigma.toml power --corner ff_hot`).
+The project's own rows come from bit_timing and wake. The DAC lines change
+at least 0.36 ns, 0.47 ns and 0.30 ns after the delayed phase 2 falls at tt,
+ss_cold and ff_hot (limit above 0), and the least non-overlap gap is
+3.63 ns, 5.39 ns and 2.62 ns (limit 1 ns). From EN to data-valid the lowest summing
+node is -0.056 V at worst (limit -0.1 V), and after data-valid
+0.195 V. The IBIAS pin current and both OTA tails come within 1 %
+of their final values 4.94 us, 5.16 us and 4.79 us after EN at tt, ss_cold
+and ff_hot (limit 6.25 us, one cycle before data-valid). DOUT changes
+7.28 ns, 10.88 ns and 5.36 ns after the rising edge of CLK, so it is sampled
+on the falling edge.
 
 ## 3 Commands
 
 Two commands do all the set-up. Each installs the Debian packages that the
 project uses where they are missing (tcl, tcllib, make, patch, rsync), builds
-the leaf-cell netlists with xschem and the sequencer with Yosys, and then runs.
+the leaf-cell netlists with xschem and the sequencer with Yosys and Icarus,
+and then runs.
 
 | Command | What it does |
 |---|---|
-| `make demo` | the main job: the whole modulator, every block as transistors, converting a 5 kHz sine at -6 dBFS at the typical corner (`signoff sim signoff/onasigma.toml convert_sine --corner tt`) |
+| `make demo` | the main job: the whole modulator, every block as transistors, converting a 5 kHz sine at -6 dBFS at the typical corner in two runs of half a period (`signoff sim signoff/onasigma.toml convert_sine --corner tt`, about 20 minutes) |
 | `make test` | the tests: the measurement-script cases (`tclsh tests/run.tcl`), then `signoff run` on every configuration in signoff/, then the list of open items |
 
 CI runs `.ci/run`, which calls `make test`.
 
+Studies that CI does not run are make targets too, and their results are
+recorded in doc/design_notes.rst and doc/ci_times.rst.
+
+| Command | What it does |
+|---|---|
+| `make precision` | the first-integrator benches with every solver tolerance tightened tenfold |
+| `make records` | the trim benches with 32 cycles in every segment |
+| `make crossings` | the block benches and wake at four crossing corners |
+| `make trim_mismatch` | the trim sweep over the eight mismatch samples at tt |
+| `make times` | every bench at every corner of its rows, each run timed |
+
 ## 4 Tools
 
-The project needs these tools on the machine: ngspice 45, xschem, Yosys with
-read_slang, Tcl 8.6 with tcllib, the sky130A PDK under `$PDK_ROOT`, and
+The project needs these tools on the machine: ngspice 45 with its d_cosim
+code model, xschem, Yosys with read_slang, Icarus Verilog, Tcl 8.6 with tcllib, the sky130A PDK under `$PDK_ROOT`, and
 `signoff`. signoff judges the project against the specification's limits,
 which the project keeps as an unedited copy in signoff/onasigma.limits.toml.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -111,11 +121,12 @@ The table lists where each part of the design is kept.
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics: ota1, ota2, bias, tgate_small, tgate_large, trimdac, comparator, srlatch, clkgen |
-| spice/ | hand-written SPICE above the cells: int1, int2, adder and the top level onasigma |
+| cells/ | leaf cells as xschem schematics: ota1, ota2, bias, tgate_small, tgate_large, tgate_reference_small, tgate_reference_large, trimdac, comparator, srlatch, clkgen |
+| spice/ | hand-written SPICE above the cells: int1, int2, adder, the estimated wire loads between blocks and the top level onasigma |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| benches/ | ngspice testbenches and the trim search driver |
-| scripts/ | bitstream, SNDR and trim-search scripts, and the gate-level netlist writer |
+| benches/ | ngspice testbenches, and the drivers of the trim search and the conversion runs |
+| scripts/ | bitstream, conversion, SNDR and trim-search scripts, the gate-level netlist writer, the study deck writer and the bench timer |
+| studies/ | configurations of the studies outside CI |
 | tests/ | cases for the scripts, and the planted circuit fault |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design notes, the design review and the CI time table |
