@@ -886,7 +886,9 @@ reltol, abstol, vntol and chgtol on one line, and ``make precision`` runs it
 again with all four divided by ten (scripts/study_deck.tcl writes the
 copies). The figure must move by less than a tenth of its margin to the
 limit, or of its distance to the limit where the row is missed
-(settle_error_pct, note 1.9). The table gives both runs, each made with
+(settle_error_pct, note 1.9). The int1_settle pair was run before the
+power-up clamps of 1.11 were added, which moved the bench figure by
+0.0004 %, 0.0006 % and 0.0008 % at tt, ss_cold and ff_hot. The table gives both runs, each made with
 ``signoff sim signoff/onasigma.toml BENCH --corner X`` and
 ``signoff sim studies/precision.toml BENCH_tight --corner X`` on the
 schematic, trim_search with ``--samples 2 --at temp=-40``.

@@ -7,19 +7,10 @@ package require Tcl 8.6
 
 set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder command_line.tcl]
+source [file join $script_folder command_bench.tcl]
 
 set usage "study_deck.tcl -deck DECK -out DECK ?-factor 10? ?-cycles N?"
 set tolerances {reltol abstol vntol chgtol}
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        command_line::fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 command_line::main {
     lassign [command_line::parse $argv {-deck {} -out {} -factor 10 -cycles 0} $usage] options positional
@@ -43,7 +34,7 @@ command_line::main {
     set lines {}
     set tightened 0
     set lengthened 0
-    foreach line [split [read_text $deck] \n] {
+    foreach line [split [bench::read_file $deck] \n] {
         if {[regexp -nocase {^\s*\.options?\s} $line] && [regexp -nocase {reltol=} $line]} {
             incr tightened
             foreach name $tolerances {
