@@ -183,15 +183,21 @@ conversion bench holds two ngspice sessions of 344 cycles.
      - 46
      - 2.94
 
-The sum over every bench is 7789 s of CPU, 2.16 CPU-hours,
-against the budget of 2.5. The longest single ngspice session is a
-conversion run of 584 s of CPU, 9.7
-minutes, against 15.
+The sum over every bench is 7789 s of CPU, 2.16 CPU-hours, against the
+budget of 2.5. The longest single ngspice session is the low-level run of
+convert_dc at ss_cold, 584 s or 9.7 minutes from its deck to its record
+(file times in its run folder), against 15.
 
 3 Clean-clone run
 =================
 
-CLEAN_CLONE_PLACEHOLDER
+A clean clone of this design (``git clone``, then ``HOME=$(mktemp -d)
+.ci/run``) ran on 2026-12-23 on this machine with 8 cores in 1426 s of wall
+time, 23.8 minutes. It ended in SIGNOFF OPEN with every failed item in
+signoff/pending. The run's own CPU count, which ``.ci/run`` prints with the
+shell's ``times`` on exit, was 7310 s of user and 39 s of system time for
+all its children, 2.04 CPU-hours, with the script tests, xschem and Yosys
+included.
 
 4 Whole-circuit settings
 ========================
