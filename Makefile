@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_PORTS := CLK EN GCLK PD PD_B RST RST_B CLAMP SUMRST SUMRST_B DVALID
 
 .PHONY: all deps cells rtl demo test check-scripts signoff precision records crossings \
-        trim_mismatch times clean
+        trim_mismatch times layout clean
 .DELETE_ON_ERROR:
 
 PACKAGES := tcl tcllib make patch rsync
@@ -135,5 +135,16 @@ trim_mismatch: all
 times: all
 	bash scripts/bench_times.sh 5
 
+# ---------------------------------------------------------------- layout
+# Outside CI. Magic draws int1, prints the DRC count of the capacitor array,
+# extracts it and fails on any DRC error. A script error leaves Magic at its
+# prompt, so stdin is closed and the GDS is checked.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@rm -f build/layout/int1.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null
+	@test -s build/layout/int1.gds
+
 clean:
-	rm -rf build/cells build/rtl build/signoff
+	rm -rf build/cells build/rtl build/signoff build/layout

@@ -1377,3 +1377,153 @@ Samples 1 and 2 read -4.13 mV and 0.98 mV at code 0, near the untrimmed
 offsets of -4.08 mV and 0.89 mV that trim_search gives them at -40 C (2.6).
 Both benches use the same fixture and the same seed for a sample, so they
 draw the same mismatch.
+
+5 Layout
+========
+
+The first integrator is drawn in Magic by layout/int1.tcl, which
+``make layout`` runs as ``magic -dnull -noconsole -rcfile
+$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/int1.tcl``. The
+script writes build/layout/int1.gds, prints the DRC count of the capacitor
+array and extracts it, and the target fails on any DRC error. So far only
+the capacitor array is drawn.
+
+5.1 Capacitor array
+-------------------
+
+Cs1, Ci1 and the fixed load of both sides are units of
+sky130_fd_pr__cap_mim_m3_1 (W = L = 11.03 um) in one array, cell
+int1_capacitors, of 11 rows by 9 columns (184.0 um by 156.3 um). Each unit
+is placed by the kit's generator (sky130::sky130_fd_pr__cap_mim_m3_1_draw
+through magic::gencell). The codes of the placement are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Units
+     - Top plate
+     - Bottom plate
+   * - SP (CsP)
+     - 4
+     - TOPP
+     - BOTP
+   * - SN (CsN)
+     - 4
+     - TOPN
+     - BOTN
+   * - IP (CiP)
+     - 20
+     - SUMP
+     - V1P
+   * - IN (CiN)
+     - 20
+     - SUMN
+     - V1N
+   * - FX (Cfix)
+     - 3
+     - V1P
+     - V1N
+   * - DM (dummy)
+     - 48
+     - VSSA
+     - VSSA
+
+The placement, top row first, is::
+
+    DM DM DM DM DM DM DM DM DM
+    DM DM DM IP IN IP DM DM DM
+    DM IN DM IN IP IN IP DM DM
+    DM IP IN SN IN IP IN IP DM
+    DM IN IP SP FX SP IP IN DM
+    DM IP IN SN FX SN IN IP DM
+    DM IN IP SP FX SP IP IN DM
+    DM IP IN IP IN SN IN IP DM
+    DM DM IP IN IP IN DM IN DM
+    DM DM DM IP IN IP DM DM DM
+    DM DM DM DM DM DM DM DM DM
+
+Every group is symmetric about the centre unit, which is a unit of Cfix,
+so every centroid lies on the array centre. Ci1 is a checkerboard of the
+two sides. The corner dummies inside the ring are placed so that each side
+of Ci1 gets exactly 20 units of the checkerboard.
+
+Every unit has its top plate on metal4 and its bottom plate on metal3, with
+a metal4 strip on its right edge. A vertical metal3 track for each net runs
+in the channel between two columns, taking the top plates of the column to
+its right and the bottom plates of the column to its left through metal4
+stubs. Every track rises to a metal4 bus of its net above the array, where
+the port is labelled with the int1_network net name. The tracks of a
+channel are ordered SUMP, V1P, TOPP, BOTP, VSSA, BOTN, TOPN, V1N, SUMN, so
+a VSSA track lies between the two sides.
+
+Magic's DRC count of int1_capacitors is 0. The array was then extracted by
+``extract all`` and ``ext2spice cthresh 0`` (capacitance only) into
+build/layout/int1_capacitors.spice. The next table compares the extracted
+units of each net pair with the schematic. The device value is the 251.7 fF a
+unit that the kit's generator gives from 2 fF/um2 of area and 0.19 fF/um of
+edge. The parasitic
+column is the extracted capacitance between the two nets besides the
+devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net pair
+     - Schematic units
+     - Extracted units
+     - Device value
+     - Parasitic
+   * - TOPP to BOTP (CsP)
+     - 4
+     - 4
+     - 1.007 pF
+     - 47.7 fF
+   * - TOPN to BOTN (CsN)
+     - 4
+     - 4
+     - 1.007 pF
+     - 47.7 fF
+   * - SUMP to V1P (CiP)
+     - 20
+     - 20
+     - 5.034 pF
+     - 321.2 fF
+   * - SUMN to V1N (CiN)
+     - 20
+     - 20
+     - 5.034 pF
+     - 325.6 fF
+   * - V1P to V1N (Cfix)
+     - 3
+     - 3
+     - 0.755 pF
+     - 55.8 fF
+   * - VSSA to VSSA (dummies)
+     - none
+     - 48
+     - 12.08 pF
+     - none
+
+Of each parasitic, 11.4 fF a unit lies inside the generator cell, where
+Magic adds the edge capacitance of the metal4 top plate to the metal3
+bottom plate on top of the device. It scales every group alike, so it
+leaves the ratio Cs1/Ci1 unchanged. The wiring adds 2.0 fF to each Cs1 and
+93 fF and 97 fF to CiP and CiN, which is 1.9 % of Ci1. Between the two sides
+the array adds 14.2 fF from SUMP to SUMN, 17.3 fF from SUMP to V1N and
+12.4 fF from SUMN to V1P. The last two lower the differential Ci1 by about
+0.3 %.
+SUMP carries 41.5 fF to VSSA and 26.2 fF to the substrate, and SUMN 32.2 fF
+and 32.6 fF, against the 50 fF that int1_network estimates for each summing
+node. ``make layout`` took 1.9 s of CPU.
+
+In the first placement CsP had two units in the centre column and CsN none,
+so TOPP and BOTP shared two channels on neighbouring tracks. TOPP to BOTP
+then read 72.6 fF against 47.9 fF for TOPN to BOTN, a 2.5 % difference
+between the sides of Cs1. Both groups now sit in the two columns either
+side of the centre, so no channel carries the top and the bottom plate of
+Cs1 together, and the two sides read 47.7 fF each.
+
+The picture doc/int1_array.png was drawn with ``$PYTHON_EXE
+scripts/layout_png.py build/layout/int1.gds doc/int1_array.png --size 900``.
