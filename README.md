@@ -104,6 +104,7 @@ recorded in doc/design_notes.rst and doc/ci_times.rst.
 | `make crossings` | the block benches and wake at four crossing corners |
 | `make trim_mismatch` | the trim sweep over the eight mismatch samples at tt |
 | `make times` | every bench at every corner of its rows, each run timed |
+| `make layout` | Magic draws the first integrator (so far its capacitor array), checks DRC and extracts it |
 
 ## 4 Tools
 
@@ -127,6 +128,7 @@ The table lists where each part of the design is kept.
 | benches/ | ngspice testbenches, and the drivers of the trim search and the conversion runs |
 | scripts/ | bitstream, conversion, SNDR and trim-search scripts, the gate-level netlist writer, the study deck writer and the bench timer |
 | studies/ | configurations of the studies outside CI |
+| layout/ | the Magic script that draws the first integrator |
 | tests/ | cases for the scripts, and the planted circuit fault |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design notes, the design review and the CI time table |
