@@ -13,13 +13,13 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_PORTS := CLK EN GCLK PD PD_B RST RST_B CLAMP SUMRST SUMRST_B DVALID
 
-.PHONY: all deps cells rtl demo test check-scripts signoff precision records crossings \
+.PHONY: all deps cells rtl schematic demo test check-scripts signoff precision records crossings \
         trim_mismatch times layout clean
 .DELETE_ON_ERROR:
 
 PACKAGES := tcl tcllib make patch rsync
 
-all: deps cells rtl
+all: deps cells rtl schematic
 
 # ---------------------------------------------------------------- packages
 # ngspice, xschem, yosys, iverilog and signoff come with the machine; the Debian
@@ -141,10 +141,30 @@ times: all
 # prompt, so stdin is closed and the GDS is checked.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout:
+layout: schematic
 	@rm -f build/layout/int1.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null
 	@test -s build/layout/int1.gds
 
+# The schematic of int1 for LVS and for its schematic run: both levels of
+# spice/int1.spice without the estimated wire loads, which the drawn core
+# replaces, and the leaf cells that it uses. int1_bench.spice holds the other
+# cells of the settling bench of signoff/int1.toml, whose only listed cell is
+# int1.
+INT1_LEAVES := tgate_large tgate_small tgate_reference_large trimdac ota1
+BENCH_LEAVES := clkgen bias srlatch tgate_small
+SUBCKT_OF_NETLIST := sed -n -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.subckt/,/^\.ends/p'
+
+schematic: build/schematic/int1.spice build/schematic/int1_bench.spice
+
+build/schematic/int1.spice: spice/int1.spice $(INT1_LEAVES:%=build/cells/%.spice)
+	@mkdir -p build/schematic
+	sed -e '/^Cw/d' -e '/estimated wire loads/d' $< > $@
+	for cell in $(INT1_LEAVES); do $(SUBCKT_OF_NETLIST) build/cells/$$cell.spice; done >> $@
+
+build/schematic/int1_bench.spice: $(BENCH_LEAVES:%=build/cells/%.spice)
+	@mkdir -p build/schematic
+	for cell in $(BENCH_LEAVES); do $(SUBCKT_OF_NETLIST) build/cells/$$cell.spice; done > $@
+
 clean:
-	rm -rf build/cells build/rtl build/signoff build/layout
+	rm -rf build/cells build/rtl build/signoff build/layout build/schematic
