@@ -89,7 +89,7 @@ test: all check-scripts signoff
 check-scripts: deps
 	tclsh tests/run.tcl
 
-signoff: all
+signoff: all layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
@@ -136,9 +136,9 @@ times: all
 	bash scripts/bench_times.sh 5
 
 # ---------------------------------------------------------------- layout
-# Outside CI. Magic draws int1, prints the DRC count of the capacitor array,
-# extracts it and fails on any DRC error. A script error leaves Magic at its
-# prompt, so stdin is closed and the GDS is checked.
+# Magic draws int1 and fails on any DRC error, and signoff/int1.toml judges
+# the GDS, so the signoff target builds it first. A script error leaves
+# Magic at its prompt, so stdin is closed and the GDS is checked.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: schematic
