@@ -214,3 +214,14 @@ conversion benches run its flip-flops and logic event-driven in Icarus
 through d_cosim, with the clock gates and the cells that drive the analog
 blocks kept as kit transistors, at a truncation-error factor of 10. Design
 notes 2.1, 2.2 and 2.9 give the details.
+
+5 Drawn first integrator
+========================
+
+CI runs ``make layout`` before sign-off and judges the drawn first
+integrator with ``signoff run signoff/int1.toml``. On this machine
+``make layout`` took 6.5 s of wall time and 6.4 s of CPU. ``signoff run
+signoff/int1.toml -j 2`` took 108 s of wall time and 173 s of CPU. The
+int1_settle runs on the extracted core at three corners took 98 s of that
+wall time, and the planted layout fault 9 s. The clean-clone run of section 3 predates
+this configuration.

@@ -1381,19 +1381,99 @@ draw the same mismatch.
 5 Layout
 ========
 
-The first integrator is drawn in Magic by layout/int1.tcl, which
-``make layout`` runs as ``magic -dnull -noconsole -rcfile
-$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/int1.tcl``. The
-script writes build/layout/int1.gds, prints the DRC count of the capacitor
-array and extracts it, and the target fails on any DRC error. So far only
-the capacitor array is drawn.
+The first integrator is drawn in Magic as one cell, int1, by
+layout/int1.tcl, which ``make layout`` runs as ``magic -dnull -noconsole
+-rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/int1.tcl``.
+Every device is a cell of the kit's generators (sky130A.tcl through
+magic::gencell) with the sizes of the schematic, and the script draws only
+its own wires. It writes build/layout/int1.gds, prints Magic's DRC count of
+int1, and fails on any DRC error. The signoff target of the Makefile runs
+``make layout`` first, so CI judges the layout through signoff/int1.toml.
 
-5.1 Capacitor array
+5.1 Floorplan
+-------------
+
+The core measures 387.4 um by 443.4 um. The capacitor array (section 5.2)
+sits in the lower left corner, and nine rows of devices stand above it.
+Each row stands on a channel of horizontal metal3 lanes, one a net. Drains
+and sources drop metal2 stubs into the channel below their row, and gates
+and guard rings rise into the channel above. A MIM capacitor does the same
+on metal4 with its bottom and top plate. Every MOS has its own guard ring,
+tied to its body net. The rows are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Block
+     - Devices
+     - Width (um)
+   * - 0
+     - int1_network: 13 transmission gates, the clamps as two 4/0.15 fingers each
+     - 30
+     - 115.5
+   * - 1
+     - trim DAC: sign, phase and enable logic, coupling switches
+     - 38
+     - 144.3
+   * - 2
+     - trim DAC: bit switches
+     - 40
+     - 152.0
+   * - 3
+     - trim DAC: P-side capacitors, coupling 2.4 um and 31 units of 2 um
+     - 32
+     - 185.9
+   * - 4
+     - trim DAC: N-side capacitors
+     - 32
+     - 185.9
+   * - 5
+     - OTA1: CMFB switches, 24 transmission gates
+     - 48
+     - 187.6
+   * - 6
+     - OTA1: CMFB pair, mirrors and n cascodes
+     - 12
+     - 109.4
+   * - 7
+     - OTA1: tail, input pair between two dummies, p sources and p cascodes
+     - 19
+     - 321.5
+   * - 8
+     - OTA1: CMFB capacitors
+     - 4
+     - 42.8
+
+Every pair of OTA1 is split into units placed in common-centroid order,
+ABBA for two units a device and ABBAABBA for the input pair. The input pair
+has a dummy unit at each end with all four terminals on TAIL, which LVS
+drops. The device sizes of each block stand in a table at the head of its
+section of the script. The generator's w is the width of one finger, so
+the script divides the schematic's W by nf.
+
+Nets that stay within one block (switches, trim DAC or OTA1) join on
+vertical metal4 spines right of that block's rows. The ports, the array's
+nets and the nets shared between blocks run on spines right of everything.
+The array's spines step down to its buses in bus order, so no bus crosses
+another net's spine. Every port of int1 is labelled on its spine in the
+order of the subcircuit, and SUMP and SUMN are labelled for probes. P2DB has
+no device in int1 and is a labelled spine alone.
+
+The summing-node and top-plate lanes (SUMP, TOPP, TOPN, SUMN) come first in
+their channel, between two VSSA shield lanes with a free lane either side.
+The other lanes follow in name order with the P-side nets apart from the
+N-side ones. The nfets whose body is VSSD (trim DAC logic) or VREFN (trim
+DAC bit switches) each sit on their own substrate under the isosub layer
+(GDS 81/53), because every guard ring taps the substrate and VSSA, VSSD and
+VREFN would otherwise be shorted in the extraction.
+
+5.2 Capacitor array
 -------------------
 
 Cs1, Ci1 and the fixed load of both sides are units of
 sky130_fd_pr__cap_mim_m3_1 (W = L = 11.03 um) in one array, cell
-int1_capacitors, of 11 rows by 9 columns (184.0 um by 156.3 um). Each unit
+int1_capacitors, of 11 rows by 9 columns (217.0 um by 157.9 um). Each unit
 is placed by the kit's generator (sky130::sky130_fd_pr__cap_mim_m3_1_draw
 through magic::gencell). The codes of the placement are given in the
 following table.
@@ -1447,83 +1527,157 @@ The placement, top row first, is::
 Every group is symmetric about the centre unit, which is a unit of Cfix,
 so every centroid lies on the array centre. Ci1 is a checkerboard of the
 two sides. The corner dummies inside the ring are placed so that each side
-of Ci1 gets exactly 20 units of the checkerboard.
+of Ci1 gets exactly 20 units of the checkerboard. CsP and CsN sit in the
+two columns either side of the centre, so no channel carries the top and
+the bottom plate of Cs1 together.
 
 Every unit has its top plate on metal4 and its bottom plate on metal3, with
 a metal4 strip on its right edge. A vertical metal3 track for each net runs
 in the channel between two columns, taking the top plates of the column to
 its right and the bottom plates of the column to its left through metal4
-stubs. Every track rises to a metal4 bus of its net above the array, where
-the port is labelled with the int1_network net name. The tracks of a
-channel are ordered SUMP, V1P, TOPP, BOTP, VSSA, BOTN, TOPN, V1N, SUMN, so
-a VSSA track lies between the two sides.
+stubs. Every track rises to a metal4 bus of its net above the array. The
+tracks of a channel are ordered V1P, BOTP, VSSA, SUMP, TOPP, TOPN, SUMN,
+SHIELD, BOTN, V1N at a pitch of 1.5 um. SHIELD is a second VSSA track,
+joined to VSSA above the device rows, so every summing and top-plate track
+lies between two grounded tracks and runs beside no driven net.
 
-Magic's DRC count of int1_capacitors is 0. The array was then extracted by
-``extract all`` and ``ext2spice cthresh 0`` (capacitance only) into
-build/layout/int1_capacitors.spice. The next table compares the extracted
-units of each net pair with the schematic. The device value is the 251.7 fF a
-unit that the kit's generator gives from 2 fF/um2 of area and 0.19 fF/um of
-edge. The parasitic
-column is the extracted capacitance between the two nets besides the
-devices.
+5.3 DRC and LVS
+---------------
+
+``signoff run signoff/int1.toml -j 2`` judges the GDS. Magic's full rules
+and the kit's KLayout deck (one thread) both find no error, and Magic's
+count in ``make layout`` is 0 as well. LVS (Magic's flat extraction and
+netgen) reports that 286 devices and 39 ports match, after parallel units
+are merged and the shorted dummies dropped. ``make layout`` took 6.5 s of
+wall time and 6.4 s of CPU, and the whole ``signoff run`` 108 s of wall
+time and 173 s of CPU. The three settling runs took 98 s of that wall time.
+
+5.4 Extracted wiring capacitance
+--------------------------------
+
+signoff's extraction (capacitance only) gives 7636 fF of wiring
+capacitance in all (int1.wiring_fF). The next table gives the net pairs
+that set the charge of the integrator, from
+build/signoff/int1/netlists/int1.spice. Each Cs1 unit and each Ci1 unit
+holds 11.4 fF of its own between the plates, which Magic adds to the
+device, so Cs1 carries 45.6 fF and Ci1 228 fF of it. It scales both alike
+and leaves their ratio unchanged.
 
 .. list-table::
    :header-rows: 1
 
    * - Net pair
-     - Schematic units
-     - Extracted units
-     - Device value
-     - Parasitic
-   * - TOPP to BOTP (CsP)
-     - 4
-     - 4
-     - 1.007 pF
-     - 47.7 fF
-   * - TOPN to BOTN (CsN)
-     - 4
-     - 4
-     - 1.007 pF
-     - 47.7 fF
-   * - SUMP to V1P (CiP)
-     - 20
-     - 20
-     - 5.034 pF
-     - 321.2 fF
-   * - SUMN to V1N (CiN)
-     - 20
-     - 20
-     - 5.034 pF
-     - 325.6 fF
-   * - V1P to V1N (Cfix)
-     - 3
-     - 3
-     - 0.755 pF
-     - 55.8 fF
-   * - VSSA to VSSA (dummies)
-     - none
-     - 48
-     - 12.08 pF
-     - none
+     - Extracted (fF)
+   * - TOPP to BOTP (on CsP)
+     - 46.6
+   * - TOPN to BOTN (on CsN)
+     - 46.5
+   * - SUMP to V1P (on CiP)
+     - 231.8
+   * - SUMN to V1N (on CiN)
+     - 236.9
+   * - SUMP to V1N
+     - 8.5
+   * - SUMN to V1P
+     - 3.7
+   * - SUMP to SUMN
+     - 107.0
+   * - SUMP to VSSA
+     - 232.3
+   * - SUMN to VSSA
+     - 224.8
+   * - V1P to V1N
+     - 79.7
 
-Of each parasitic, 11.4 fF a unit lies inside the generator cell, where
-Magic adds the edge capacitance of the metal4 top plate to the metal3
-bottom plate on top of the device. It scales every group alike, so it
-leaves the ratio Cs1/Ci1 unchanged. The wiring adds 2.0 fF to each Cs1 and
-93 fF and 97 fF to CiP and CiN, which is 1.9 % of Ci1. Between the two sides
-the array adds 14.2 fF from SUMP to SUMN, 17.3 fF from SUMP to V1N and
-12.4 fF from SUMN to V1P. The last two lower the differential Ci1 by about
-0.3 %.
-SUMP carries 41.5 fF to VSSA and 26.2 fF to the substrate, and SUMN 32.2 fF
-and 32.6 fF, against the 50 fF that int1_network estimates for each summing
-node. ``make layout`` took 1.9 s of CPU.
+In all, SUMP carries 686 fF and SUMN 676 fF, and V1P 780 fF and V1N 798 fF,
+each counted with the plate capacitance above. The int1_network schematic
+estimated 50 fF on each summing node and each output.
 
-In the first placement CsP had two units in the centre column and CsN none,
-so TOPP and BOTP shared two channels on neighbouring tracks. TOPP to BOTP
-then read 72.6 fF against 47.9 fF for TOPN to BOTN, a 2.5 % difference
-between the sides of Cs1. Both groups now sit in the two columns either
-side of the centre, so no channel carries the top and the bottom plate of
-Cs1 together, and the two sides read 47.7 fF each.
+5.5 Settling on the extracted core
+----------------------------------
 
-The picture doc/int1_array.png was drawn with ``$PYTHON_EXE
-scripts/layout_png.py build/layout/int1.gds doc/int1_array.png --size 900``.
+``signoff run signoff/int1.toml -j 2`` runs int1_settle on the extracted
+core at every corner. The deck benches/int1_settle_drawn.sp takes int1
+from the sign-off netlist and the other cells of the bench from
+build/schematic/int1_bench.spice, with the stimulus and measures of
+benches/int1_settle.sp (shared through benches/int1_settle_body.spice).
+The next table compares the figure with the same deck on the schematic of
+int1 without wire loads (``signoff sim signoff/int1.toml int1_settle
+--corner X --schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic (%)
+     - Extracted (%)
+     - Slewing, extracted (ns)
+   * - tt
+     - 0.142
+     - 0.847
+     - 76.9
+   * - ss_cold
+     - 0.105
+     - 1.009
+     - 82.1
+   * - ff_hot
+     - 0.242
+     - 0.756
+     - 70.6
+
+Every figure misses the limit of 0.1 %. The charge error after the
+switches have opened (the qerr figures) is at most 10.4 fC at tt, against
+4.3 fC on the schematic, so most of the miss is charge that has not yet
+arrived when the figure is sampled. Copies of the tt run deck with parts of the extracted
+capacitance removed read 0.166 % with none of it, 0.156 % with only the
+capacitance at the summing and top-plate nets, 0.206 % with only the load
+on V1P and V1N, 0.189 % with only OTA1's own nets and bias lines, and
+0.407 % with everything but OTA1's nets. No single group causes the miss.
+Each adds load to an OTA1 that already misses on the schematic
+(onasigma:spec:int1_settling), and the slewing time grows from 61 ns to
+77 ns at tt.
+
+5.6 Failures met
+----------------
+
+The first LVS run reported every multi-finger device nf times too wide.
+The generator's w is the width of one finger, so the script now divides W
+by nf.
+
+The first DRC run found via1 without the metal1 and metal2 overlap of
+0.03 um in one direction that via.5a and met2.5 want, and gate pads under
+the metal1 minimum area. Every via1 now has its own metal1 pad, and every
+stub runs 0.05 um past its via.
+
+The first full run read 2.77 % at tt, 2.81 % at ss_cold and 2.99 % at
+ff_hot. SUMP to V1P was then 360.9 fF and SUMN to V1N 363.6 fF. The array's
+tracks were ordered SUMP, V1P, TOPP, BOTP, VSSA, BOTN, TOPN, V1N, SUMN, so
+the summing tracks ran beside the output tracks over the whole array, and
+the device rows' lanes were in name order, which put INP beside SUMN
+(24.4 fF) and TOPP beside V1N. A coupling from a summing or top-plate net
+to a driven net adds to Ci1 or Cs1, or injects the input's step, and every
+5 fF on Ci1 moves the charge by 0.1 %. The array's tracks and the lanes
+were reordered as in 5.1 and 5.2, with VSSA shields, which brought SUMP to
+V1P down to 231.8 fF (plate capacitance and 3.8 fF of wiring) and INP to
+SUMN to 0.4 fF. The figure fell to 1.42 % at tt. Putting the P-side and
+N-side lanes apart and giving the nets of one block their own spines,
+which shortened the OTA1 lanes (FP to FN fell from 55.7 fF to 8.2 fF),
+brought it to 0.98 %. A track pitch of 1.5 um in the array and free lanes
+beside the shields brought it to 0.85 %.
+
+5.7 Planted layout fault
+------------------------
+
+tests/faults/int1_reference_switch_bit.patch draws the N-side VREFN switch
+of int1_network on DAC0 and DAC0B, as on the P side, in place of DAC1 and
+DAC1B. signoff/int1.toml lists it as a fault with ``make layout`` as its
+build, and ``signoff run signoff/int1.toml --only faults`` reports it caught
+by LVS, which finds DAC1 and DAC1B with one gate fewer and DAC0 and DAC0B
+with one more.
+
+5.8 Picture
+-----------
+
+doc/int1_layout.png shows the core, drawn with ``$PYTHON_EXE
+scripts/layout_png.py build/layout/int1.gds doc/int1_layout.png --size 1000
+--layers 64/20,65/20,66/20,68/20,69/20,70/20,71/20,89/44``.

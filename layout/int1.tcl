@@ -51,7 +51,9 @@ set kinds {
     FX {Cfix  V1P  V1N}
     DM {dummy VSSA VSSA}
 }
-set nets {SUMP V1P TOPP BOTP VSSA BOTN TOPN V1N SUMN}
+# Track and bus order. SHIELD is a second VSSA track, joined to VSSA above the
+# rows.
+set nets {V1P BOTP VSSA SUMP TOPP TOPN SUMN SHIELD BOTN V1N}
 
 # Generator cell, from its lower-left corner: the metal4 top plate starts at
 # x 0.395 and the metal4 strip on the bottom plate at x 12.39. Stubs overlap
@@ -64,7 +66,7 @@ set bottom_stub_y   3.0
 set row_gap       1.5
 set channel_edge  1.5
 set track_width   0.5
-set track_pitch   1.0
+set track_pitch   1.5
 set bus_width     0.8
 set bus_pitch     1.6
 
@@ -82,10 +84,12 @@ set rows [expr {[llength $placement] / $columns}]
 
 # Tracks of each channel
 # Channel c lies left of column c and carries the top plates of column c and
-# the bottom plates of column c - 1. Every channel carries VSSA, which sits
-# between the P and N tracks in net order and shields the two sides.
+# the bottom plates of column c - 1. The summing and top-plate tracks sit
+# in the middle between the VSSA and SHIELD tracks, so none of them runs
+# beside a driven net. Wiring beside a summing node adds to Ci1 or Cs1 and
+# upsets their ratio, 0.1 % for every 5 fF on Ci1.
 for {set channel 0} {$channel <= $columns} {incr channel} {
-    set wanted VSSA
+    set wanted {VSSA SHIELD}
     for {set row 0} {$row < $rows} {incr row} {
         if {$channel < $columns} {
             set kind [lindex $placement [expr {$row * $columns + $channel}]]
@@ -201,7 +205,6 @@ set device_gap     2.0
 set channel_margin 1.5
 set wire_pitch     1.0
 set wire_width     0.5
-set stub_width     0.3
 set spine_margin   4.0
 
 set mos_options {topc 1 botc 0 viagt 100 guard 1}
@@ -209,6 +212,13 @@ set mos_options {topc 1 botc 0 viagt 100 guard 1}
 # row: list of devices, each {instance generator parameters nets}
 # MOS nets are {drain gate source body}, capacitor nets {top bottom}.
 set rows {}
+set row_blocks {}
+
+proc add_row {block row} {
+    global rows row_blocks
+    lappend rows $row
+    lappend row_blocks $block
+}
 
 proc mos {instance size nets} {
     lassign $size generator w l nf
@@ -272,7 +282,7 @@ proc cell_shapes {cell} {
 # Every terminal becomes a stub: {net layer x0 x1 y direction}, where y is
 # the stub's end on the device.
 proc place_row {row y} {
-    global device_gap mos_options stub_width stubs_up stubs_down row_right
+    global device_gap mos_options stubs_up stubs_down row_right
     set x 0.0
     set top $y
     set stubs_up {}
@@ -409,7 +419,7 @@ foreach {instance cell a b en enb} $switches {
 }
 lappend row [mos XMclampn_1 $clamp_unit {SUMN CLAMP VSSA VSSA}]
 lappend row [mos XMclampn_2 $clamp_unit {SUMN CLAMP VSSA VSSA}]
-lappend rows $row
+add_row network $row
 
 # ==============================================================================
 #  Trim DAC
@@ -458,7 +468,7 @@ foreach side {P N} {
     lappend row [mos trim_sum${side}1 $trim_nfet [list CPL$side P2 SUM$side VSSA]]
     lappend row [mos trim_sum${side}2 $trim_pfet [list SUM$side P2B CPL$side VDDA]]
 }
-lappend rows $row
+add_row trim $row
 
 # Bit switches: VREFP through two pfets, VREFN through two nfets
 set row {}
@@ -471,7 +481,7 @@ foreach side {P N} {
         lappend row [mos trim_dn$side${bit}_2 $trim_nfet [list BOT$side$bit $enable VREFN VREFN]]
     }
 }
-lappend rows $row
+add_row trim $row
 
 # Binary-weighted capacitors, one row a side
 foreach side {P N} {
@@ -481,7 +491,7 @@ foreach side {P N} {
             lappend row [mim trim_C$side${bit}_$unit $trim_unit $trim_unit [list DIV$side BOT$side$bit]]
         }
     }
-    lappend rows $row
+    add_row trim $row
 }
 
 # ==============================================================================
@@ -534,7 +544,7 @@ foreach side {P N} {
         lappend row {*}[tgate ota_${a}_${b}_$en $ota_switch $a $b $en $enb]
     }
 }
-lappend rows $row
+add_row ota $row
 
 # nfets: CMFB pair, mirrors and cascodes
 set row {}
@@ -542,7 +552,7 @@ foreach name {cmfb mirror ncascode} {
     lassign [dict get $ota_pairs $name] size units nets_a nets_b
     lappend row {*}[pair_units $name $size $units $nets_a $nets_b]
 }
-lappend rows $row
+add_row ota $row
 
 # pfets: tail, input pair between dummies, sources and cascodes
 set row [list [mos ota_tail $ota_tail {TAIL VBP VDDA VDDA}]]
@@ -556,16 +566,16 @@ foreach name {source pcascode} {
     lassign [dict get $ota_pairs $name] size units nets_a nets_b
     lappend row {*}[pair_units $name $size $units $nets_a $nets_b]
 }
-lappend rows $row
+add_row ota $row
 
 # CMFB capacitors
-lappend rows [list [mim ota_C1 $ota_sense $ota_sense {CSP CCP}] \
+add_row ota [list [mim ota_C1 $ota_sense $ota_sense {CSP CCP}] \
                    [mim ota_C2 $ota_hold  $ota_hold  {DSP DCP}] \
                    [mim ota_C3 $ota_sense $ota_sense {CSN CCN}] \
                    [mim ota_C4 $ota_hold  $ota_hold  {DSN DCN}]]
 
 # ==============================================================================
-#  Rows, channels and spines
+#  Rows and channels
 # ==============================================================================
 proc row_nets {row direction} {
     set nets {}
@@ -582,6 +592,29 @@ proc row_nets {row direction} {
     return [lsort -unique $nets]
 }
 
+# Summing-node and top-plate lanes come first, between two VSSA shield
+# lanes and a free lane either side (-), for the same reason as in the
+# array. The other lanes follow with the P-side nets apart from the N-side
+# ones.
+proc lane_order {nets} {
+    set sensitive {SUMP TOPP TOPN SUMN}
+    set first  [lmap net $sensitive {if {$net ni $nets} continue; set net}]
+    set others {}
+    foreach pattern {*P * *N} {
+        foreach net [lsort $nets] {
+            if {$net in $sensitive || $net in $others} continue
+            if {[string match $pattern $net]} {lappend others $net}
+        }
+    }
+    if {$first eq ""} {return $others}
+    return [concat SHIELD_A - $first - SHIELD_B $others]
+}
+
+proc lane_net {key} {
+    set net [lindex [split $key ,] 2]
+    return [expr {[string match SHIELD_* $net] ? "VSSA" : $net}]
+}
+
 # Channel c holds the rising nets of row c - 1 below the falling nets of row c.
 set y [expr {$array_top + $channel_margin}]
 set stubs {}
@@ -590,8 +623,8 @@ set previous {}
 set channel 0
 foreach row $rows {
     foreach half {rising falling} nets [list $previous [row_nets $row down]] {
-        foreach net $nets {
-            set lane($channel,$half,$net) $y
+        foreach net [lane_order $nets] {
+            if {$net ne "-"} {set lane($channel,$half,$net) $y}
             set y [expr {$y + $wire_pitch}]
         }
         set y [expr {$y + $wire_pitch}]
@@ -604,8 +637,8 @@ foreach row $rows {
     set previous [row_nets $row up]
     set y [expr {$top + $channel_margin}]
 }
-foreach net $previous {
-    set lane($channel,rising,$net) $y
+foreach net [lane_order $previous] {
+    if {$net ne "-"} {set lane($channel,rising,$net) $y}
     set y [expr {$y + $wire_pitch}]
 }
 set rows_top $y
@@ -628,36 +661,73 @@ foreach stub $stubs {
     lappend reach($key) $x0 $x1
 }
 
-# Spines: the array's nets rightmost, stepping down to their buses, so that
-# no bus crosses another net's spine
+# Shield lanes run from the first stub of their channel half
+foreach key [array names lane *,SHIELD_*] {
+    lassign [split $key ,] channel half
+    set xs {}
+    foreach other [array names reach $channel,$half,*] {lappend xs {*}$reach($other)}
+    set reach($key) [list [tcl::mathfunc::min {*}$xs]]
+}
+
+# ==============================================================================
+#  Spines and ports
+# ==============================================================================
 set ports {VDDA VSSA VDDD VSSD INP INN VREFP VREFN VCMI VCMO VBP VCP VCN VBN
            P1 P1B P1D P1DB P2 P2B P2D P2DB DAC1 DAC1B DAC0 DAC0B RST RSTB CLAMP SUMRST SUMRSTB
            TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 V1P V1N}
-foreach key [array names lane] {
-    lappend keys_of([lindex [split $key ,] 2]) $key
+
+proc lane_block {key} {
+    global row_blocks
+    lassign [split $key ,] channel half
+    return [lindex $row_blocks [expr {$half eq "rising" ? $channel - 1 : $channel}]]
 }
-set spine_nets {}
+
+# P2DB has no device in int1, so its port gets a spine of its own.
+foreach key [array names lane] {
+    lappend keys_of([lane_net $key]) $key
+}
+foreach net [concat $array_nets $ports] {
+    if {![info exists keys_of($net)]} {set keys_of($net) {}}
+}
+
+# Nets that stay within one block join on a spine right of that block's
+# rows. The others, the ports and the array's nets go right of everything,
+# the array's rightmost and stepping down to their buses, so that no bus
+# crosses another net's spine.
+set global_nets {}
+set local_nets {}
 foreach net [lsort [array names keys_of]] {
     if {$net in $array_nets} continue
-    if {[llength $keys_of($net)] > 1 || $net in $ports} {lappend spine_nets $net}
-}
-# P2DB has no device in int1, so its port is a spine of its own.
-foreach net $ports {
-    if {![info exists keys_of($net)]} {
-        lappend spine_nets $net
-        set keys_of($net) {}
+    set blocks [lsort -unique [lmap key $keys_of($net) {lane_block $key}]]
+    if {$net in $ports || [llength $blocks] > 1} {
+        lappend global_nets $net
+    } elseif {[llength $keys_of($net)] > 1} {
+        lappend local_nets [list $net [lindex $blocks 0]]
     }
 }
-lappend spine_nets {*}[lreverse $array_nets]
 
-set x [expr {max($array_right, [tcl::mathfunc::max {*}$row_widths]) + $spine_margin}]
-foreach net $spine_nets {
+foreach block [lsort -unique $row_blocks] {
+    set right 0.0
+    foreach width $row_widths owner $row_blocks {
+        if {$owner eq $block} {set right [expr {max($right, $width)}]}
+    }
+    set block_x($block) [expr {$right + $spine_margin}]
+}
+foreach entry $local_nets {
+    lassign $entry net block
+    set spine_x($net) $block_x($block)
+    set block_x($block) [expr {$block_x($block) + $wire_pitch}]
+}
+
+set block_rights [lmap {block right} [array get block_x] {set right}]
+set x [expr {max($array_right, [tcl::mathfunc::max {*}$block_rights]) + $spine_margin}]
+foreach net [concat $global_nets [lreverse $array_nets]] {
     set spine_x($net) $x
     set x [expr {$x + $wire_pitch}]
 }
 
 foreach key [array names lane] {
-    set net [lindex [split $key ,] 2]
+    set net [lane_net $key]
     set xs $reach($key)
     if {[info exists spine_x($net)]} {
         lappend xs $spine_x($net) [expr {$spine_x($net) + $wire_width}]
@@ -667,10 +737,11 @@ foreach key [array names lane] {
         [expr {[tcl::mathfunc::max {*}$xs] + 0.1}] [expr {$yt + $wire_width}]
 }
 
-foreach net $spine_nets {
+foreach net [lsort [array names spine_x]] {
     set xs $spine_x($net)
     set ys [lmap key $keys_of($net) {set lane($key)}]
     if {$ys eq ""} {set ys [list [expr {$rows_top - 2.0}]]}
+    if {$net in {VSSA SHIELD}} {lappend ys $rows_top}
     if {$net in $array_nets} {
         lassign $bus($net) bus_right bus_y
         paint_box metal4 [expr {$bus_right + $array_x}] [expr {$bus_y + $array_y}] \
@@ -682,6 +753,15 @@ foreach net $spine_nets {
     }
     set spine_top($net) [expr {[tcl::mathfunc::max {*}$ys] + $wire_width}]
     paint_box metal4 $xs [tcl::mathfunc::min {*}$ys] [expr {$xs + $wire_width}] $spine_top($net)
+}
+
+# SHIELD joins VSSA above the rows
+set x0 [expr {min($spine_x(VSSA), $spine_x(SHIELD))}]
+set x1 [expr {max($spine_x(VSSA), $spine_x(SHIELD)) + $wire_width}]
+paint_box metal3 $x0 $rows_top $x1 [expr {$rows_top + $wire_width}]
+foreach net {VSSA SHIELD} {
+    paint_via $spine_x($net) $rows_top [expr {$spine_x($net) + $wire_width}] \
+        [expr {$rows_top + $wire_width}]
 }
 
 # Ports in the order of the subcircuit, and the summing nodes for probes

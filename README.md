@@ -59,6 +59,13 @@ signoff/pending.
 | Converting a sine, rms error | at most 1 % | 0.028 % | | |
 | Converting DC, worst error | at most 1 % | 0.073 % | 0.012 % | 0.165 % |
 
+The first integrator is drawn in Magic (design note 5), and
+signoff/int1.toml judges it alone. Its DRC is clean in Magic and in the
+kit's KLayout deck, LVS matches 286 devices and 39 ports, and on the
+extracted core (`signoff run signoff/int1.toml`) the first-integrator error
+reads 0.847 %, 1.009 % and 0.756 % at tt, ss_cold and ff_hot (limit
+0.1 %). The modulator rows above still run on the schematic.
+
 The offset rows run at the typical process over eight mismatch samples at
 -40 C, 27 C and 85 C, with the code chosen at 27 C by the production search.
 The untrimmed offset ranged from -4.26 mV to
@@ -104,7 +111,7 @@ recorded in doc/design_notes.rst and doc/ci_times.rst.
 | `make crossings` | the block benches and wake at four crossing corners |
 | `make trim_mismatch` | the trim sweep over the eight mismatch samples at tt |
 | `make times` | every bench at every corner of its rows, each run timed |
-| `make layout` | Magic draws the first integrator (so far its capacitor array), checks DRC and extracts it |
+| `make layout` | Magic draws the first integrator into build/layout/int1.gds and checks DRC; the signoff target runs it first |
 
 ## 4 Tools
 
@@ -129,6 +136,6 @@ The table lists where each part of the design is kept.
 | scripts/ | bitstream, conversion, SNDR and trim-search scripts, the gate-level netlist writer, the study deck writer and the bench timer |
 | studies/ | configurations of the studies outside CI |
 | layout/ | the Magic script that draws the first integrator |
-| tests/ | cases for the scripts, and the planted circuit fault |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| tests/ | cases for the scripts, and the planted circuit and layout faults |
+| signoff/ | the sign-off configurations of the modulator and of the drawn first integrator, the locked limits and the open items |
 | doc/ | design notes, the design review and the CI time table |
