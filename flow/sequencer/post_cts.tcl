@@ -1,0 +1,11 @@
+# ==============================================================================
+#  post_cts.tcl    timing repair after the clock tree
+# ==============================================================================
+
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+set_propagated_clock [all_clocks]
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
