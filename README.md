@@ -36,8 +36,7 @@ The table gives the schematic figures of `make times` (run on 2026-12-23), which
 runs `signoff sim signoff/onasigma.toml BENCH --corner X` for every bench at
 every corner of its rows, on this design before layout. Every figure is a
 schematic figure (estimated wire loads, no extraction). Missed rows, and rows
-that depend on the loop model or the sequencer's flow, stand in
-signoff/pending.
+that depend on the loop model, stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -80,6 +79,23 @@ and ff_hot (limit 6.25 us, one cycle before data-valid). DOUT changes
 7.28 ns, 10.88 ns and 5.36 ns after the rising edge of CLK, so it is sampled
 on the falling edge.
 
+The wake-up sequencer is judged by two command benches with no corner of
+their own, each run once with `signoff sim signoff/onasigma.toml BENCH
+--corner tt`. seq_bench runs the testbench rtl/sequencer_tb.sv in Icarus on
+the RTL and on the synthesised netlist, and seq_flow takes the sequencer
+through the stock OpenROAD flow and times the routed block at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 %
+derate. Their figures are given in the following table.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Failed checks of the sequencer testbench (seq_bench) | 0 | 0 |
+| Sequencer outputs unknown after reset (seq_bench) | 0 | 0 |
+| Enable to data-valid in the testbench (seq_bench) | at most 24 cycles | 21.70 cycles |
+| Setup slack of the routed sequencer (seq_flow) | at least 0 ns | 185.70 ns (slow) |
+| Hold slack of the routed sequencer (seq_flow) | at least 0 ns | 0.118 ns (fast) |
+| Detailed-route violations (seq_flow) | 0 | 0 |
+
 ## 3 Commands
 
 Two commands do all the set-up. Each installs the Debian packages that the
@@ -109,8 +125,8 @@ recorded in doc/design_notes.rst and doc/ci_times.rst.
 ## 4 Tools
 
 The project needs these tools on the machine: ngspice 45 with its d_cosim
-code model, xschem, Yosys with read_slang, Icarus Verilog, Tcl 8.6 with tcllib, the sky130A PDK under `$PDK_ROOT`, and
-`signoff`. signoff judges the project against the specification's limits,
+code model, xschem, Yosys with read_slang, Icarus Verilog, Tcl 8.6 with tcllib, the sky130A PDK under `$PDK_ROOT`,
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`. signoff judges the project against the specification's limits,
 which the project keeps as an unedited copy in signoff/onasigma.limits.toml.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every check that failed is listed in signoff/pending, which is the
@@ -124,11 +140,12 @@ The table lists where each part of the design is kept.
 |---|---|
 | cells/ | leaf cells as xschem schematics: ota1, ota2, bias, tgate_small, tgate_large, tgate_reference_small, tgate_reference_large, trimdac, comparator, srlatch, clkgen |
 | spice/ | hand-written SPICE above the cells: int1, int2, adder, the estimated wire loads between blocks and the top level onasigma |
-| rtl/ | the wake-up sequencer in SystemVerilog |
-| benches/ | ngspice testbenches, and the drivers of the trim search and the conversion runs |
+| rtl/ | the wake-up sequencer and its testbench in SystemVerilog |
+| flow/ | the stock-flow settings, constraints and timing script of the sequencer |
+| benches/ | ngspice testbenches, the drivers of the trim search and the conversion runs, and the sequencer's testbench and flow runs |
 | scripts/ | bitstream, conversion, SNDR and trim-search scripts, the gate-level netlist writer, the study deck writer and the bench timer |
 | studies/ | configurations of the studies outside CI |
 | layout/ | the Magic script that draws the first integrator |
-| tests/ | cases for the scripts, and the planted circuit fault |
+| tests/ | cases for the scripts, and the planted circuit and logic faults |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design notes, the design review and the CI time table |
