@@ -147,4 +147,4 @@ layout:
 	@test -s build/layout/int1.gds
 
 clean:
-	rm -rf build/cells build/rtl build/signoff build/layout
+	rm -rf build/cells build/rtl build/signoff build/layout build/flow

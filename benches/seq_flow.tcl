@@ -14,6 +14,7 @@ source [file join $root scripts command_bench.tcl]
 set flow_config [file join $root flow sequencer]
 set work_home   [file join $root build flow sequencer]
 set design_path [file join sky130hd sequencer base]
+set period_ns   312.5
 
 # ------------------------------------------------------------------------------
 #  Flow
@@ -61,19 +62,24 @@ proc json_figure {path key} {
     return $value
 }
 
-# Worst setup and hold slack over the corners, route violations and cells
-proc read_reports {folder} {
-    set slack [bench::figures [bench::read_file [file join $folder slack.log]]]
+# Worst setup and hold slack over the corners, route violations and cells. A
+# slack above one period means that no path was timed there.
+proc read_reports {slack_log route_metrics final_metrics} {
+    set slack [bench::figures [bench::read_file $slack_log]]
     set names {slow_setup_slack_ns fast_setup_slack_ns slow_hold_slack_ns fast_hold_slack_ns}
-    bench::require $slack $names "the timing log ($folder/slack.log)"
+    bench::require $slack $names "the timing log ($slack_log)"
+    foreach name $names {
+        if {[dict get $slack $name] > $::period_ns} {
+            command_line::fail "$name is [dict get $slack $name], so no path was timed"
+        }
+    }
     dict with slack {
         set setup [expr {min($slow_setup_slack_ns, $fast_setup_slack_ns)}]
         set hold  [expr {min($slow_hold_slack_ns, $fast_hold_slack_ns)}]
     }
 
-    set logs [file join $folder logs $::design_path]
-    set violations [json_figure [file join $logs 5_2_route.json] detailedroute__route__drc_errors]
-    set cells [json_figure [file join $logs 6_report.json] finish__design__instance__count__stdcell]
+    set violations [json_figure $route_metrics detailedroute__route__drc_errors]
+    set cells      [json_figure $final_metrics finish__design__instance__count__stdcell]
 
     return [list \
         setup_slack_ns      %.3f $setup \
@@ -95,10 +101,17 @@ command_line::main {
         set cpu_before [bench::children_cpu]
         run_flow
         set cpu [expr {[bench::children_cpu] - $cpu_before}]
-        command_line::print_figures [list {*}[read_reports $work_home] cpu_s %.1f $cpu]
-    } elseif {[llength $argv] == 2 && [lindex $argv 0] eq "-reports"} {
-        command_line::print_figures [read_reports [file normalize [lindex $argv 1]]]
+        set logs [file join $work_home logs $design_path]
+        set figures [read_reports [file join $work_home slack.log] \
+            [file join $logs 5_2_route.json] [file join $logs 6_report.json]]
+        command_line::print_figures [list {*}$figures cpu_s %.1f $cpu]
     } else {
-        command_line::fail "usage: seq_flow.tcl ?-reports WORK_HOME?"
+        lassign [command_line::parse $argv {-slack {} -route {} -final {}} \
+            "seq_flow.tcl ?-slack LOG -route JSON -final JSON?"] options positional
+        if {[llength $positional] > 0} {
+            command_line::fail "unexpected argument [lindex $positional 0]"
+        }
+        command_line::print_figures [read_reports [dict get $options -slack] \
+            [dict get $options -route] [dict get $options -final]]
     }
 }

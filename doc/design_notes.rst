@@ -1527,3 +1527,187 @@ Cs1 together, and the two sides read 47.7 fF each.
 
 The picture doc/int1_array.png was drawn with ``$PYTHON_EXE
 scripts/layout_png.py build/layout/int1.gds doc/int1_array.png --size 900``.
+
+6 Wake-up sequencer
+===================
+
+The sequencer (rtl/sequencer.sv) synchronises EN over two edges of the
+enabled clock and then counts. Its steps fall on fixed rising edges of CLK,
+counted from the first edge after EN rises. They are given in the following
+table for the default counts (HOLD_CYCLES 4, CLAMP_CYCLES 6, CHARGE_CYCLES 12,
+RESET_CYCLES 20).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - CLK edges
+     - GCLK
+     - Asserted
+   * - Hold
+     - 1 to 5
+     - held low
+     - CLAMP, RST
+   * - Clamp
+     - 6 and 7
+     - runs
+     - CLAMP, RST
+   * - Charge
+     - 8 to 13
+     - held low
+     - SUMRST, RST
+   * - Reset
+     - 14 to 21
+     - runs
+     - SUMRST, RST
+   * - Running
+     - 22 on
+     - runs
+     - DVALID
+
+DVALID therefore rises on the 22nd edge, 21 to 22 cycles after EN,
+against the specification's 24 cycles (7.5 us at 3.2 MHz). PD and PD_B follow
+EN directly, and a falling EN clears every register at once. GCLK leaves
+the clock gates with CLK, so a pulse that has begun is never cut short. If
+the clock stops high after EN falls, GCLK stays high until CLK falls.
+
+6.1 Testbench and reset test
+----------------------------
+
+rtl/sequencer_tb.sv holds a reference of the sequence above and compares
+every output with it 1 ps after each change of EN and every 1 ns between
+events (never on a CLK edge). GCLK must rise only on a rising CLK edge and
+fall only with CLK. DVALID must rise on edge 22 together with the release of
+RST, RST_B and SUMRST, and within 24 cycles of EN wherever the clock ran
+throughout. From the first time EN is low, an output that is x or z is a
+failure, and each output that was ever unknown counts once in x_outputs.
+The stimulus covers the cases in the following table, and EN never changes
+on a CLK edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Stimulus
+   * - Reset
+     - EN low for six cycles, then every output checked for x and z
+   * - Power-up
+     - EN rising in the low phase of CLK, and in the high phase
+   * - Drop in the count
+     - EN falling in the low phase after edge 10 (charge), low for two
+       cycles, then a full count
+   * - Short low pulses
+     - EN low for 100 ns in the low phase (after DVALID), then 80 ns in the
+       high phase and 150 ns across a rising edge (early in the count)
+   * - Short high pulses
+     - EN high for 100 ns in each phase and 120 ns across a rising edge
+   * - Stopped clock
+     - CLK held low for 20 cycles after edge 6 and high for 20 cycles after
+       edge 16, then EN falling and rising while CLK is held low, and EN
+       falling while CLK is held high
+
+seq_bench (benches/seq_bench.tcl) compiles the testbench with
+``iverilog -g2012 -DFUNCTIONAL`` against the kit's primitives.v and
+sky130_fd_sc_hd.v, once on the RTL and once on the Yosys netlist of
+``make rtl`` (build/rtl/sequencer.v), and fails if that netlist is older
+than the RTL. It prints the sums of both runs. The results of
+``signoff sim signoff/onasigma.toml seq_bench --corner tt --out
+build/signoff/try_seq_bench`` are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - RTL
+     - Netlist
+   * - Failed checks
+     - 0
+     - 0
+   * - Outputs unknown after reset
+     - 0
+     - 0
+   * - Checks made
+     - 90,822
+     - 90,822
+   * - Worst EN to DVALID with the clock running
+     - 21.70 cycles
+     - 21.70 cycles
+
+The run took 4.3 s of CPU (/usr/bin/time). The testbench was also run on
+eleven altered copies of the RTL (steps moved by one count, SUMRST not ended by
+DVALID, the phase or count gate left open, the synchroniser or the count
+without its clear, the synchroniser shortened to one stage). Every copy
+but one gave failed checks, and the copy whose counter lost its
+asynchronous clear also gave unknown outputs. The copy that passed took PD
+from PD_B, which is the same logic.
+
+6.2 Stock flow
+--------------
+
+seq_flow (benches/seq_flow.tcl) empties build/flow/sequencer and runs the
+OpenROAD flow scripts under $FLOW_HOME on the settings in
+flow/sequencer/config.mk, from read_slang synthesis to the final database
+on two threads (``make -C $FLOW_HOME DESIGN_CONFIG=flow/sequencer/config.mk
+WORK_HOME=build/flow/sequencer NUM_CORES=2 finish``). The flow repairs both
+corners (CORNERS = slow fast) with a hold margin of 0.1 ns. Its tree step
+skips its own repair, and flow/sequencer/post_cts.tcl reads the SDC again
+and repairs after the tree. Detailed routing stops after at most 64
+iterations, the flow's default. flow/sequencer/slack.tcl then reads the
+final database with the flow's RCX parasitics and prints the worst setup and
+hold slack of each corner.
+
+flow/sequencer/constraint.sdc sets the 312.5 ns clock, a derate of 0.95
+early and 1.05 late, and a clock uncertainty of 0.2 ns. EN is asynchronous
+to CLK but is given an input delay of a fifth of a period, so that its
+paths into the enable gate's latch and into the clears of the count are
+bounded. The eight level outputs have an output delay of a fifth of a
+period. GCLK is a clock and carries no output delay, so it is the one
+unconstrained endpoint. The setup slack is thus set by the port budgets
+(EN to PD) rather than by the count.
+
+The results of ``signoff sim signoff/onasigma.toml seq_flow --corner tt
+--out build/signoff/try_seq_flow`` are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+     - Setup slack
+     - Hold slack
+   * - slow
+     - sky130_fd_sc_hd__ss_100C_1v60
+     - 185.698 ns
+     - 0.808 ns
+   * - fast
+     - sky130_fd_sc_hd__ff_n40C_1v95
+     - 186.706 ns
+     - 0.118 ns
+
+Detailed routing left no violation, and the flow's own antenna check found
+none. Synthesis gives 43 cells (10 dfrtp_1 and the three dlclkp_1 gates
+among them). The routed block has 69 cells and 30 tap cells on a core of
+about 50 um by 50 um (die 70 um by 70 um), with 14 clock buffers, 10 port
+buffers and 4 hold buffers, and 886 um2 of cell area. The run took 61.6 s
+of CPU as the bench counts it, and 63 s as /usr/bin/time counts the whole
+``signoff sim``.
+
+The first run met every row. After the tree, repair_timing found three hold
+misses, the worst at the GATE pin of the phase gate (-0.317 ns against the
+0.1 ns margin). The tree builder had placed eight clock buffers (about
+0.6 ns at the fast corner) ahead of the phase gate's CLK pin, while the
+path from the running register to GATE is one clock-to-output delay. Two
+of the four hold buffers that repair_timing inserted sit on that path, and
+the worst hold slack left is 0.118 ns at the fast corner.
+
+6.3 Planted logic fault
+-----------------------
+
+tests/faults/sequencer_clamp_release_early.patch releases the clamp on the
+compare that also stops the phase clock, count CLAMP_CYCLES - 2 in place of
+CLAMP_CYCLES - 1. CLAMP falls and SUMRST rises on edge 7, together with the
+last phase-clock pulse of the clamp, in place of a cycle after the clock is
+held. In a copy of the project with the patch applied and ``make rtl`` run,
+``signoff run signoff/onasigma.toml --only spec --items=sequencer_bench``
+failed sequencer_bench with 13,140 failed checks (6,570 on the RTL and 6,570
+on the netlist), against 0 on the unchanged project.
