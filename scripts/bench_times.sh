@@ -40,6 +40,8 @@ trim_search  tt
 bit_timing   tt
 bit_timing   ss_cold
 bit_timing   ff_hot
+seq_bench    tt
+seq_flow     tt
 "
 
 rm -rf "$folder"
