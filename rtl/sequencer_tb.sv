@@ -14,7 +14,8 @@ module sequencer_tb;
   localparam int  LIMIT_CYCLES  = 24;
 
   // Rising CLK edges after EN, the first edge being 1. The synchroniser takes
-  // two edges, and each step of the count acts on the edge after its compare.
+  // two edges, so the count reads 0 before edge 3 and a compare with value V
+  // acts on edge V + 3. GCLK follows running one edge later.
   localparam int CLAMP_RUN_EDGE  = HOLD_CYCLES + 2;
   localparam int CLAMP_HOLD_EDGE = CLAMP_CYCLES + 2;
   localparam int RELEASE_EDGE    = CLAMP_CYCLES + 2;
@@ -106,7 +107,7 @@ module sequencer_tb;
 
   task automatic fail(input string message);
     failures++;
-    if (failures <= 20) $display("%0t ns: fail: %s", $realtime, message);
+    if (failures <= 20) $display("%t: fail: %s", $realtime, message);
   endtask
 
   // Every output against the reference, and none unknown once EN has been low
@@ -128,6 +129,7 @@ module sequencer_tb;
 
   // Sampled between events, never on an edge (edges fall on quarter nanoseconds)
   initial begin
+    $timeformat(-9, 3, " ns", 0);
     #0.1;
     forever begin
       if (enable_was_low) compare("sample");
