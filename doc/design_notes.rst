@@ -1688,10 +1688,10 @@ Detailed routing left no violation, and the flow's own antenna check found
 none. Synthesis gives 43 cells (10 dfrtp_1 and the three dlclkp_1 gates
 among them). The routed block has 69 cells and 30 tap cells on a core of
 about 50 um by 50 um (die 70 um by 70 um), with 14 clock buffers, 10 port
-buffers and 4 hold buffers, and 886 um2 of cell area. Two runs took 63 s
-and 72 s of CPU as /usr/bin/time counts the whole ``signoff sim`` (61.6 s
-and 70.5 s as the bench counts its flow), with other runs loading the
-machine.
+buffers and 4 hold buffers, and 886 um2 of cell area. Three runs gave
+the same figures and took 63 s to 74 s of CPU as /usr/bin/time counts the
+whole ``signoff sim`` (61.6 s to 73.4 s as the bench counts its flow),
+with other runs loading the machine.
 
 The first run met every row. After the tree, repair_timing found three hold
 misses, the worst at the GATE pin of the phase gate (-0.317 ns against the

@@ -23,8 +23,8 @@ export SLOW_LIB_FILES     = $(SEQUENCER_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES     = $(SEQUENCER_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 
-# The stock tree step repairs timing before the SDC is read again, so the
-# repair runs after the tree from post_cts.tcl instead.
+# Timing is repaired after the tree, with the SDC read again and the clocks
+# propagated, in place of the tree step's own repair.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(SEQUENCER_FLOW)post_cts.tcl
 export SEQUENCER_SDC      = $(SDC_FILE)

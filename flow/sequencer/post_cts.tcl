@@ -2,7 +2,6 @@
 #  post_cts.tcl    timing repair after the clock tree
 # ==============================================================================
 
-set ::clock_tree_built 1
 source $::env(SEQUENCER_SDC)
 set_propagated_clock [all_clocks]
 
