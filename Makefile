@@ -167,4 +167,4 @@ build/schematic/int1_bench.spice: $(BENCH_LEAVES:%=build/cells/%.spice)
 	for cell in $(BENCH_LEAVES); do $(SUBCKT_OF_NETLIST) build/cells/$$cell.spice; done > $@
 
 clean:
-	rm -rf build/cells build/rtl build/signoff build/layout build/schematic
+	rm -rf build/cells build/rtl build/signoff build/layout build/schematic build/flow
