@@ -22,7 +22,7 @@ PACKAGES := tcl tcllib make patch rsync
 all: deps cells rtl schematic
 
 # ---------------------------------------------------------------- packages
-# ngspice, xschem, yosys, iverilog and signoff come with the machine; the Debian
+# ngspice, xschem, yosys, iverilog, magic and signoff come with the machine; the Debian
 # packages below are installed where they are missing.
 deps:
 	@missing=$$(for package in $(PACKAGES); do \
@@ -30,7 +30,7 @@ deps:
 	if [ -n "$$missing" ]; then \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive \
 	  apt-get install -y -qq --no-install-recommends $$missing; fi
-	@for tool in ngspice xschem yosys iverilog signoff; do \
+	@for tool in ngspice xschem yosys iverilog magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 
 # ---------------------------------------------------------------- leaf cells

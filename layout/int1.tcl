@@ -5,6 +5,7 @@
 file mkdir build/layout
 set out build/layout
 
+# Drawing helpers, in um
 proc um {args} {
     set values {}
     foreach value $args {lappend values [format %.3fum $value]}
@@ -21,7 +22,6 @@ proc paint_box {layer x0 y0 x1 y1} {
 proc paint_via {x0 y0 x1 y1} {
     paint_box via3 [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
 }
-
 
 # ==============================================================================
 #  Capacitor array
@@ -279,8 +279,8 @@ proc cell_shapes {cell} {
 }
 
 # Place one row with its lower edge at y, from x 0. Returns the row's top.
-# Every terminal becomes a stub: {net layer x0 x1 y direction}, where y is
-# the stub's end on the device.
+# Every terminal becomes a stub {net layer x0 x1 y} in stubs_up or
+# stubs_down, where y is the stub's end on the device.
 proc place_row {row y} {
     global device_gap mos_options stubs_up stubs_down row_right
     set x 0.0
@@ -316,6 +316,8 @@ proc place_row {row y} {
             continue
         }
 
+        # With gate contacts on top only, the lowest contacts are the drain
+        # and source stripes and the highest the top of the guard ring.
         lassign $nets drain gate source body
         set contacts [dict get $shapes viali]
         set levels [lsort -real -unique [lmap contact $contacts {lindex $contact 1}]]

@@ -132,7 +132,7 @@ recorded in doc/design_notes.rst and doc/ci_times.rst.
 ## 4 Tools
 
 The project needs these tools on the machine: ngspice 45 with its d_cosim
-code model, xschem, Yosys with read_slang, Icarus Verilog, Tcl 8.6 with tcllib, the sky130A PDK under `$PDK_ROOT`,
+code model, xschem, Yosys with read_slang, Icarus Verilog, Magic, Tcl 8.6 with tcllib, the sky130A PDK under `$PDK_ROOT`,
 OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`. signoff judges the project against the specification's limits,
 which the project keeps as an unedited copy in signoff/onasigma.limits.toml.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
