@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_PORTS := CLK EN GCLK PD PD_B RST RST_B CLAMP SUMRST SUMRST_B DVALID
 
 .PHONY: all deps cells rtl demo test check-scripts signoff precision records crossings \
-        trim_mismatch times layout clean
+        trim_mismatch times layout model_records clean
 .DELETE_ON_ERROR:
 
 PACKAGES := tcl tcllib make patch rsync
@@ -134,6 +134,20 @@ trim_mismatch: all
 # CPU time of every bench at every corner, for the CI time table
 times: all
 	bash scripts/bench_times.sh 5
+
+# ---------------------------------------------------------------- model records
+# Outside CI. The sndr bench gives the model its tt parameters, and the model
+# then sweeps amplitude, tone frequency and DC level. The tables stay in
+# build/model_records, and gnuplot draws the datasheet plots into doc/.
+MODEL_RECORDS := build/model_records
+
+model_records: all
+	@command -v gnuplot >/dev/null || { apt-get update -qq && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox; }
+	signoff sim signoff/onasigma.toml sndr --corner tt --out $(MODEL_RECORDS)/sndr
+	tclsh scripts/model_records.tcl -params $(MODEL_RECORDS)/sndr/spec/sndr/tt/model/tone.params \
+	  -out $(MODEL_RECORDS)
+	gnuplot -e "records='$(MODEL_RECORDS)'" doc/model_plots.gp
 
 # ---------------------------------------------------------------- layout
 # Outside CI. Magic draws int1, prints the DRC count of the capacitor array,

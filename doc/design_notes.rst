@@ -1527,3 +1527,274 @@ Cs1 together, and the two sides read 47.7 fF each.
 
 The picture doc/int1_array.png was drawn with ``$PYTHON_EXE
 scripts/layout_png.py build/layout/int1.gds doc/int1_array.png --size 900``.
+
+6 Loop model
+============
+
+The loop model, model/onasigma_model.sv, is real-number SystemVerilog run
+in Icarus (``iverilog -g2012``). Each clock cycle follows the difference
+equations of the loop, with every non-ideality as a named term around them.
+
+.. code-block:: text
+
+   y[n]    = sign(v2[n] + k v1[n] - comparator_offset)
+   u[n]    = input + (offset_v + trim_code trim_step_v) / full scale + noise
+   v1[n+1] = clip(pole1 v1[n] + gain1 a1 (u[n] - y[n]) + step_error(u[n] - y[n]), v1_limit)
+   v2[n+1] = clip(pole2 v2[n] + gain2 (a2 v1[n] - f2 y[n]) + noise2, v2_limit)
+
+The terms are listed in the following table. Every parameter comes from
+the parameter file, and the model's own defaults are the ideal loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Parameters
+     - Source in the sndr bench
+   * - Capacitor ratios
+     - a1 (input and DAC alike), a2, f2, k
+     - unit sizes of spice/int1.spice, int2.spice and adder.spice, with the
+       corner's MIM area and edge
+   * - Finite OTA gain
+     - ota1_gain_db, ota2_gain_db
+     - dc_gain_db of ota1_loop and ota2_loop. The pole of each integrator
+       moves to (1 + 1/A) / (1 + (1 + Cs/Ci)/A) and its input is scaled by
+       1 / (1 + (1 + Cs/Ci)/A)
+   * - Second-integrator settling
+     - int2_settled
+     - 1 - exp(-2 pi UGF t) with the ota2_loop UGF and 150 ns of phase 2
+   * - First-integrator charge error
+     - charge_step_N, charge_error_N
+     - int1_settle's qerr figures, less the part that a1 and the OTA1 gain
+       already give, interpolated against u - y
+   * - Swing limits
+     - v1_limit, v2_limit
+     - differential output of each OTA with 20 mV across its inputs
+   * - Comparator offset
+     - comparator_offset
+     - comparator_offset deck, referred to v2 + k v1 by (C_A + C_B) / C_B
+   * - Noise (estimate)
+     - cs1_f, cs2_f, cf2_f, ci2_f, ota1_noise_v, temperature_c, seed
+     - 4kT/C of Cs1 at the input and of Cs2 and Cf2 at v2, and the .noise
+       output of the OTA1 loop in phase 2 scaled by Ci1 / (Ci1 + Cs1)
+   * - Offset and trim
+     - offset_v, trim_step_v, trim_code
+     - not set by the sndr bench (zero)
+   * - Reset
+     - reset_cycles
+     - RESET_CYCLES of rtl/sequencer.sv. The integrators are held at zero
+       until DVALID, and bits are counted from DVALID
+
+ngspice has no periodic noise analysis, so the noise terms are estimates
+from kT/C and from .noise, and the bench prints a note that says so. The
+normal draws come from ``$dist_normal`` with the seed of the parameter
+file.
+
+scripts/model.tcl compiles the model once, writes a parameter file from a
+dict, runs ``vvp`` and returns the bit file (``model::run``). ``model::mean``
+and ``model::sndr`` read the bits back, and ``tclsh scripts/model.tcl FILE
+-sndr 1`` runs one parameter file from the command line.
+
+6.1 Ideal loop
+--------------
+
+With the ideal defaults and a tone at bin 63 (3076 Hz) of 65536, the last
+65536 of 66560 bits give 88.8 dB at -6 dBFS and 84.2 dB at -3 dBFS
+(tests/cases/model/ideal.test, run by ``make check-scripts``). The test
+holds both within 1 dB. An a1 of 1/2.5 gives 83.6 dB and fails it, and k
+or a2 of 0.4 give 87.0 dB.
+
+6.2 SNDR at the corners
+-----------------------
+
+The table gives the sndr bench at each corner, run with ``signoff sim
+signoff/onasigma.toml sndr --corner X --out build/signoff/try_sndr_X``. The
+tone is 3076 Hz (bin 63) at -6 dBFS, and the model runs 4096 bits to settle
+before the 65536 that the FFT takes. Dynamic range runs from the amplitude
+of peak SNDR down to the 0 dB crossing of a line of unit slope through the
+SNDR at -40, -55 and -70 dBFS, where the loop is noise-limited.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sndr_db at -6 dBFS
+     - 62.29
+     - 69.91
+     - 56.52
+   * - dr_db
+     - 73.71
+     - 74.69
+     - 73.78
+   * - Peak SNDR (dB, at -20 dBFS)
+     - 74.48
+     - 75.84
+     - 73.15
+   * - a1, a2, f2, k
+     - 0.2, 0.5, 0.1, 0.5
+     - 0.2, 0.5, 0.1, 0.5
+     - 0.2, 0.5, 0.1, 0.5
+   * - Cs1, Ci1 (pF)
+     - 1.000, 5.000
+     - 1.134, 5.670
+     - 0.875, 4.374
+   * - OTA1, OTA2 DC gain (dB)
+     - 66.47, 66.35
+     - 67.42, 67.38
+     - 65.61, 65.47
+   * - OTA1, OTA2 loop UGF (MHz)
+     - 13.52, 18.49
+     - 14.70, 20.82
+     - 13.32, 17.79
+   * - v1_limit, v2_limit (of full scale)
+     - 0.757, 0.755
+     - 0.799, 0.799
+     - 0.725, 0.723
+   * - Comparator offset (mV, 0.2 mV steps)
+     - -0.10
+     - -0.10
+     - 0.10
+   * - kT/C of Cs1, input-referred (uV rms a sample)
+     - 128.8
+     - 106.6
+     - 150.4
+   * - OTA1 noise, input-referred (uV rms a sample)
+     - 146.5
+     - 119.1
+     - 173.0
+   * - settle_error_pct of int1_settle
+     - 0.151
+     - 0.120
+     - 0.250
+   * - Largest charge error in the table (ppm of full scale)
+     - 336 (step -0.9)
+     - 194 (step -1.9)
+     - 680 (step -0.9)
+   * - CPU of the bench (s)
+     - 92.9
+     - 150.7
+     - 87.8
+
+The CPU is the bench's own count of its children: at tt 16.1 s for
+ota1_loop with its swing and noise, 6.9 s for ota2_loop, 15.3 s for
+comparator_offset, 35.6 s for int1_settle and 19.0 s for the eight model
+runs with their FFTs. At ss_cold int1_settle alone takes 106.9 s.
+
+6.3 Term that costs the SNDR
+----------------------------
+
+Each corner's parameter file (build/signoff/try_sndr_X/spec/sndr/X/model/tone.params)
+was run again with one term removed, by ``tclsh scripts/model.tcl FILE
+-sndr 1``. The table gives SNDR at -6 dBFS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - tt
+     - ss_cold
+     - ff_hot
+   * - All terms
+     - 62.29
+     - 69.91
+     - 56.52
+   * - Without the charge-error table (charge_points 0)
+     - 86.36
+     - 87.86
+     - 88.11
+   * - Without the OTA1 noise (ota1_noise_v 0)
+     - 62.32
+     - 69.92
+     - 56.53
+   * - Infinite OTA gain (ota1_gain_db 400)
+     - 62.30
+     - 69.89
+     - 56.55
+   * - Without clipping (v1_limit 100)
+     - 62.29
+     - 69.91
+     - 56.52
+   * - Without the comparator offset
+     - 62.32
+     - 69.93
+     - 56.56
+
+The charge-error table costs 18 dB to 32 dB, and every other term less
+than 0.1 dB. Its large entries are the steps that end at the loop's peaks
+(+0.45 and -0.9 from v1 = +0.38 and -0.29 to +0.47 and -0.47, and the
+worst steps from the peaks), 150 ppm to 680 ppm of full scale. The steps
+that end near zero carry less than 35 ppm. This is the OTA1 output-stack
+headroom of note 1.9. Because the table is against the step alone, the
+model applies the error of a step that ended at a peak to every step of
+that size wherever v1 stands, which makes the error a steep, uneven
+function of u - y (-275 ppm at +0.45 and +2 ppm at +0.5 at tt). These
+runs do not show how much of the cost would remain with an error that
+depends on v1. A table against v1 as well would need int1_settle steps that
+end at several levels of v1.
+
+6.4 Planted fault in the second integrator
+------------------------------------------
+
+tests/faults/int2_cs2_units.patch draws Cs2 with ten 50 fF units a side in
+place of five, so a2 becomes 1 while f2 stays 1/10 and (f2 + k a1) / (a1 a2)
+falls from 2 to 1. The ideal model with a2 = 1 (a parameter file with
+``a2 1``, run by ``tclsh scripts/model.tcl FILE -sndr 1``) gives 45.9 dB at
+-6 dBFS. The sndr bench reads a2 from spice/int2.spice, so the fault reaches
+the model through the netlist. The signoff faults check can only count it
+as caught once the sndr row passes without the fault.
+
+6.5 Model records
+-----------------
+
+``make model_records`` runs the sndr bench at tt, then
+``tclsh scripts/model_records.tcl`` on that bench's parameter file, and
+gnuplot draws doc/model_spectrum.png and doc/model_sndr.png with
+doc/model_plots.gp. The tables are written to build/model_records
+(sndr_amplitude.txt, sndr_frequency.txt, dc_linearity.txt and
+spectrum_minus6.txt). The figures below and the plots came from the last
+two steps run by hand on the parameter file of the tt run of note 6.2
+(``tclsh scripts/model_records.tcl -params
+build/signoff/try_sndr_tt/spec/sndr/tt/model/tone.params -out
+build/model_records``, 274 s of CPU, then the gnuplot line of the target).
+Their results are summarised in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Points
+     - Result at tt
+   * - Amplitude, tone at 3076 Hz
+     - -80 dBFS to 0 dBFS in 2 dB steps
+     - peak SNDR 74.5 dB at -20 dBFS, 62.3 dB at -6 dBFS, 48.3 dB at 0 dBFS
+   * - Tone frequency at -6 dBFS
+     - odd bins 21 to 93, 1025 Hz to 4541 Hz
+     - 62.1 dB to 62.9 dB
+   * - DC level, mean of 65536 bits after 4096
+     - -0.9 to +0.9 of full scale in steps of 0.02
+     - worst error 0.094 % of full scale (at -0.56)
+
+The spectrum at -6 dBFS shows the second harmonic near -68 dBFS and the
+third near -77 dBFS, both from the charge-error term of note 6.3.
+
+6.6 Model bench failures
+------------------------
+
+A DC sweep of the OTA input in the loop decks, to trace the gain against
+the output, cost 140 s of CPU at tt, because every step of a DC sweep
+starts from a cold operating point in these decks. The swing is now the
+output at two operating points with 20 mV across the inputs, which cost
+about 2 s.
+
+The first .noise of the OTA1 loop ran nothing, because the deck's save
+list holds no noise vector. The bench now adds ``save all`` and an AC
+magnitude on the input source before the noise analysis, and removes the
+AC magnitude before the loop-gain runs.
+
+The comparator offset deck first drove the clock generator through the two
+clock-gate cells of the sequencer and ramped over 20 decisions, which cost
+43 s at tt. It now drives the clock generator from the bench clock driver
+and ramps over 10 decisions, 15 s.

@@ -93,11 +93,14 @@ proc ::model::run {folder name parameters} {
     return $bits_path
 }
 
-# Mean of a bit file, bits as +1 and -1
-proc ::model::mean {path} {
+# Mean of a bit file, or of its last COUNT bits, bits as +1 and -1
+proc ::model::mean {path {count 0}} {
     set bits [bitstream::read $path]
-    if {[llength $bits] == 0} {
-        command_line::fail "$path holds no bits"
+    if {[llength $bits] == 0 || [llength $bits] < $count} {
+        command_line::fail "$path holds [llength $bits] bits, too few"
+    }
+    if {$count > 0} {
+        set bits [lrange $bits end-[expr {$count - 1}] end]
     }
     return [expr {[tcl::mathop::+ {*}$bits] / double([llength $bits])}]
 }

@@ -58,6 +58,17 @@ signoff/pending.
 | Power-down current | at most 0.2 uA | 0.058 uA | | 3.06 uA (printed only) |
 | Converting a sine, rms error | at most 1 % | 0.028 % | | |
 | Converting DC, worst error | at most 1 % | 0.073 % | 0.012 % | 0.165 % |
+| SNDR at -6 dBFS, 3076 Hz (model) | at least 80 dB | 62.3 dB (missed) | 69.9 dB (missed) | 56.5 dB (missed) |
+| Dynamic range (model) | at least 90 dB | 73.7 dB (printed only) | 74.7 dB (printed only) | 73.8 dB (printed only) |
+
+The two model rows come from `signoff sim signoff/onasigma.toml sndr --corner X`.
+That bench simulates the OTA loops, the first-integrator steps and the
+comparator at the corner, reads the capacitor ratios from the netlists, and
+runs the real-number loop model (model/onasigma_model.sv) on those
+parameters. The model misses 80 dB at every corner because of the charge
+error of the first integrator at the loop's peaks (design note 6.3), the
+same OTA1 shortfall as the first-integrator row. Without that term the
+model gives 86.4 dB, 87.9 dB and 88.1 dB. The ideal loop gives 88.8 dB.
 
 The offset rows run at the typical process over eight mismatch samples at
 -40 C, 27 C and 85 C, with the code chosen at 27 C by the production search.
@@ -105,11 +116,12 @@ recorded in doc/design_notes.rst and doc/ci_times.rst.
 | `make trim_mismatch` | the trim sweep over the eight mismatch samples at tt |
 | `make times` | every bench at every corner of its rows, each run timed |
 | `make layout` | Magic draws the first integrator (so far its capacitor array), checks DRC and extracts it |
+| `make model_records` | the model at tt with the parameters of the sndr bench, swept over amplitude, tone frequency and DC level, and the datasheet plots doc/model_spectrum.png and doc/model_sndr.png |
 
 ## 4 Tools
 
 The project needs these tools on the machine: ngspice 45 with its d_cosim
-code model, xschem, Yosys with read_slang, Icarus Verilog, Tcl 8.6 with tcllib, the sky130A PDK under `$PDK_ROOT`, and
+code model, xschem, Yosys with read_slang, Icarus Verilog, Tcl 8.6 with tcllib, gnuplot for `make model_records` (installed by the target where missing), the sky130A PDK under `$PDK_ROOT`, and
 `signoff`. signoff judges the project against the specification's limits,
 which the project keeps as an unedited copy in signoff/onasigma.limits.toml.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -125,10 +137,11 @@ The table lists where each part of the design is kept.
 | cells/ | leaf cells as xschem schematics: ota1, ota2, bias, tgate_small, tgate_large, tgate_reference_small, tgate_reference_large, trimdac, comparator, srlatch, clkgen |
 | spice/ | hand-written SPICE above the cells: int1, int2, adder, the estimated wire loads between blocks and the top level onasigma |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| benches/ | ngspice testbenches, and the drivers of the trim search and the conversion runs |
-| scripts/ | bitstream, conversion, SNDR and trim-search scripts, the gate-level netlist writer, the study deck writer and the bench timer |
+| model/ | the real-number SystemVerilog model of the loop, run in Icarus by scripts/model.tcl |
+| benches/ | ngspice testbenches, and the drivers of the trim search, the conversion runs and the sndr bench |
+| scripts/ | bitstream, conversion, SNDR, model and trim-search scripts, the model records, the gate-level netlist writer, the study deck writer and the bench timer |
 | studies/ | configurations of the studies outside CI |
 | layout/ | the Magic script that draws the first integrator |
-| tests/ | cases for the scripts, and the planted circuit fault |
+| tests/ | cases for the scripts and the model, and the planted circuit faults |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design notes, the design review and the CI time table |
