@@ -1743,8 +1743,13 @@ place of five, so a2 becomes 1 while f2 stays 1/10 and (f2 + k a1) / (a1 a2)
 falls from 2 to 1. The ideal model with a2 = 1 (a parameter file with
 ``a2 1``, run by ``tclsh scripts/model.tcl FILE -sndr 1``) gives 45.9 dB at
 -6 dBFS. The sndr bench reads a2 from spice/int2.spice, so the fault reaches
-the model through the netlist. The signoff faults check can only count it
-as caught once the sndr row passes without the fault.
+the model through the netlist. The faulted copy, run by ``signoff run
+signoff/onasigma.toml --only faults -j 1``, read a2 = 1.000 and gave
+53.5 dB, 54.8 dB and 53.0 dB at tt, ss_cold and ff_hot. Because the sndr
+row misses without the fault too, the faults check cannot count it as
+caught until that row passes, and the fault stands in signoff/pending.
+That run was stopped during its reference run of every clean row, which
+costs about as much as the whole configuration.
 
 6.5 Model records
 -----------------

@@ -30,7 +30,7 @@ module onasigma_model;
   // Comparator offset, in full scale at the adder (v2 + k v1)
   real comparator_offset = 0.0;
 
-  // Input-referred offset and trim DAC, in volts
+  // Input-referred offset and trim DAC, in volts, with a signed code
   real offset_v     = 0.0;
   real trim_step_v  = 0.0;
   real trim_code    = 0.0;
