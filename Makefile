@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_PORTS := CLK EN GCLK PD PD_B RST RST_B CLAMP SUMRST SUMRST_B DVALID
 
 .PHONY: all deps cells rtl schematic demo test check-scripts signoff precision records crossings \
-        trim_mismatch times layout model_records clean
+        trim_mismatch times layout model_records plots clean
 .DELETE_ON_ERROR:
 
 PACKAGES := tcl tcllib make patch rsync
@@ -122,6 +122,26 @@ records: all $(STUDIES)/trim_sweep_long.sp $(STUDIES)/trim_point_long.sp
 	  --out $(STUDIES)/records
 	signoff sim studies/records.toml trim_search_long --corner tt --samples 2 --at temp=-40 \
 	  -j 2 --out $(STUDIES)/records_search
+
+# The datasheet plots of the transistor runs: wake at tt with its waveforms
+# written out, and the trim sweep at tt.
+PLOTS := build/plots
+
+$(STUDIES)/wake_plot.sp: benches/wake.sp
+	@mkdir -p $(STUDIES)
+	sed -e 's#^\.include \([^/]\)#.include $(CURDIR)/benches/\1#' \
+	  -e 's/^set run = \$$curplot$$/&\nwrdata wake_plot.txt v(en) v(dvalid) v(clk) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdda)/' \
+	  $< > $@
+	grep -q '^wrdata wake_plot.txt' $@
+
+plots: all $(STUDIES)/wake_plot.sp
+	@command -v gnuplot >/dev/null || { apt-get update -qq && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox; }
+	signoff sim studies/plots.toml wake_plot --corner tt --out $(PLOTS)/wake
+	signoff sim signoff/onasigma.toml trim_sweep --corner tt --out $(PLOTS)/trim_sweep
+	cp $$(find $(PLOTS)/wake -name wake_plot.txt | head -1) $(PLOTS)/wake_plot.txt
+	cp $$(find $(PLOTS)/trim_sweep -name trim_offsets.txt | head -1) $(PLOTS)/trim_offsets.txt
+	gnuplot doc/datasheet_plots.gp
 
 crossings: all
 	signoff sim studies/crossings.toml ota1_loop ota2_loop int1_settle bit_timing wake \

@@ -123,6 +123,7 @@ let ci1    = 5p
 let cs1    = 1p
 let v1diff = v(v1p) - v(v1n)
 let sumdiff = abs(v(xint1.sump) - v(xint1.sumn))
+let sumsigned = v(xint1.sump) - v(xint1.sumn)
 let late   = 0.9*supply
 
 * Steps in cycle order, u of full scale and the bit y
@@ -156,6 +157,8 @@ let settle_error_pct = 0
 let slew_ns = 0
 let p2_lead_ns = 1e3
 let qerr = vector(12)
+let level_v1 = vector(12)
+let level_sum = vector(12)
 let index = 0
 while index < 12
   let cycle = index + 2
@@ -182,6 +185,9 @@ while index < 12
   let p2_lead_ns = (lead lt p2_lead_ns) ? lead : p2_lead_ns
   meas tran v_sampled find v1diff at=$&source_edge
   meas tran v_final   find v1diff at=$&end_time
+  meas tran sum_final find sumsigned at=$&end_time
+  let level_v1[index]  = v_final
+  let level_sum[index] = sum_final*1e6
   let step  = v_final - v_start
   let ideal = (u_step[index] - y_step[index])*cs1*full
   let error = 100*abs(ci1*(v_sampled - v_start) - ideal)/abs(ideal)
@@ -222,7 +228,37 @@ let qerr_p09_bit1_fc      = qerr[8]
 let qerr_m09_bit0_fc      = qerr[9]
 let qerr_p05_bit1_fc      = qerr[10]
 let qerr_m05_bit0_fc      = qerr[11]
+* Settled v1 and summing-node difference at the end of each step, for the
+* model's static gain curve
+let static_v1_0 = level_v1[0]
+let static_sum_uv_0 = level_sum[0]
+let static_v1_1 = level_v1[1]
+let static_sum_uv_1 = level_sum[1]
+let static_v1_2 = level_v1[2]
+let static_sum_uv_2 = level_sum[2]
+let static_v1_3 = level_v1[3]
+let static_sum_uv_3 = level_sum[3]
+let static_v1_4 = level_v1[4]
+let static_sum_uv_4 = level_sum[4]
+let static_v1_5 = level_v1[5]
+let static_sum_uv_5 = level_sum[5]
+let static_v1_6 = level_v1[6]
+let static_sum_uv_6 = level_sum[6]
+let static_v1_7 = level_v1[7]
+let static_sum_uv_7 = level_sum[7]
+let static_v1_8 = level_v1[8]
+let static_sum_uv_8 = level_sum[8]
+let static_v1_9 = level_v1[9]
+let static_sum_uv_9 = level_sum[9]
+let static_v1_10 = level_v1[10]
+let static_sum_uv_10 = level_sum[10]
+let static_v1_11 = level_v1[11]
+let static_sum_uv_11 = level_sum[11]
 print settle_error_pct slew_ns min_sum_v tail_v input_cm_v p2_lead_ns
+print static_v1_0 static_v1_1 static_v1_2 static_v1_3 static_v1_4 static_v1_5
+print static_v1_6 static_v1_7 static_v1_8 static_v1_9 static_v1_10 static_v1_11
+print static_sum_uv_0 static_sum_uv_1 static_sum_uv_2 static_sum_uv_3 static_sum_uv_4 static_sum_uv_5
+print static_sum_uv_6 static_sum_uv_7 static_sum_uv_8 static_sum_uv_9 static_sum_uv_10 static_sum_uv_11
 print qerr_p09_bit0_fc qerr_m055_bit0_fc qerr_m09_bit1_peak_fc qerr_m09_bit1_fc
 print qerr_p01_bit1_fc qerr_p09_bit0_peak_fc qerr_p05_bit0_fc qerr_m05_bit1_fc
 print qerr_p09_bit1_fc qerr_m09_bit0_fc qerr_p05_bit1_fc qerr_m05_bit0_fc

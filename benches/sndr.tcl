@@ -194,45 +194,108 @@ proc pair {file subcircuit top_p bottom_p top_n bottom_n} {
 #  Charge-error table
 # ------------------------------------------------------------------------------
 
+# int1_settle prints the settled v1 and summing-node difference at the end
+# of each step. OTA1 inverts, so the static error g(v1), in full scale of
+# v1 and of the sign of v1, is minus the summing-node difference. Levels
+# closer than 0.005 of full scale are merged.
+proc static_curve {figures count vdd} {
+    set points {}
+    for {set index 0} {$index < $count} {incr index} {
+        bench::require $figures [list static_v1_$index static_sum_uv_$index] int1_settle
+        lappend points [list [expr {[dict get $figures static_v1_$index] / $vdd}] \
+                             [expr {-[dict get $figures static_sum_uv_$index] * 1e-6 / $vdd}]]
+    }
+    set curve {}
+    set group {}
+    foreach point [lsort -real -index 0 $points] {
+        if {[llength $group] > 0 && [lindex $point 0] - [lindex $group end 0] > 0.005} {
+            lappend curve [average $group]
+            set group {}
+        }
+        lappend group $point
+    }
+    lappend curve [average $group]
+
+    set moment 0.0
+    set spread 0.0
+    foreach point $curve {
+        lassign $point level error
+        set moment [expr {$moment + $level * $error}]
+        set spread [expr {$spread + $level * $level}]
+    }
+    if {[llength $curve] < 2 || $spread <= 0.0 || $moment <= 0.0} {
+        command_line::fail "int1_settle: the summing-node error does not follow v1 as a finite gain would"
+    }
+    return $curve
+}
+
+proc average {points} {
+    set level 0.0
+    set error 0.0
+    foreach point $points {
+        set level [expr {$level + [lindex $point 0]}]
+        set error [expr {$error + [lindex $point 1]}]
+    }
+    return [list [expr {$level / [llength $points]}] [expr {$error / [llength $points]}]]
+}
+
+# The model's g(v1): linear between the levels, along the end segments beyond
+proc static_error {curve level} {
+    set last [expr {[llength $curve] - 1}]
+    for {set index 1} {$index < $last} {incr index} {
+        if {$level <= [lindex $curve $index 0]} {
+            break
+        }
+    }
+    lassign [lindex $curve [expr {$index - 1}]] level0 error0
+    lassign [lindex $curve $index] level1 error1
+    return [expr {$error0 + ($level - $level0) * ($error1 - $error0) / ($level1 - $level0)}]
+}
+
+# v1 after a step, as the model takes it: v1' + (1 + a1) g(v1') = v1 + g(v1) + a1 (u - y)
+proc static_step {curve a1 level drive} {
+    set target [expr {$level + [static_error $curve $level] + $drive}]
+    set result $target
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set result [expr {$target - (1.0 + $a1) * [static_error $curve $result]}]
+    }
+    return $result
+}
+
 # int1_settle gives the charge error of each step against Cs1 (u - y) VREF
 # with the deck's own Cs1 and Ci1. The step of v1 that it saw, less the step
-# that the model's ratio and OTA1 gain already give, is the error left to
-# the table, in full scale of v1. Where a step repeats, the larger error is
-# kept.
-proc charge_table {figures a1 pole1 gain1} {
-    set text [bench::read_file [file join $::bench_folder int1_settle.sp]]
+# that the model's ratio and static curve already give from the settled
+# level before it, is the error left to the table, in full scale of v1. That
+# leaves the charge that did not settle in phase 2. Where a step repeats,
+# the larger error is kept.
+proc charge_table {figures a1 curve vdd} {
+    set text [bench::read_file [file join $::bench_folder int1_settle_body.spice]]
     foreach vector {u_step y_step} {
         if {![regexp "compose $vector values (\[^\n\]+)" $text -> values]} {
-            command_line::fail "int1_settle.sp composes no $vector"
+            command_line::fail "int1_settle_body.spice composes no $vector"
         }
         set $vector [string map {( "" ) ""} $values]
     }
     foreach name {ci1 cs1} {
         if {![regexp "let $name\\s*=\\s*(\\S+)" $text -> value]} {
-            command_line::fail "int1_settle.sp sets no $name"
+            command_line::fail "int1_settle_body.spice sets no $name"
         }
         set deck_$name [spice_number $value]
     }
     set names [regexp -all -inline {let (qerr_\w+_fc)\s*=\s*qerr\[(\d+)\]} $text]
     if {[llength $names] != 3 * [llength $u_step] || [llength $u_step] != [llength $y_step]} {
-        command_line::fail "int1_settle.sp: steps and charge-error figures do not pair up"
-    }
-    set start {}
-    set v1 0.0
-    foreach u $u_step y $y_step {
-        lappend start $v1
-        set v1 [expr {$v1 + $a1 * ($u - $y)}]
+        command_line::fail "int1_settle_body.spice: steps and charge-error figures do not pair up"
     }
 
-    set vdd [bench::environment SIGNOFF_VDD]
     set table [dict create]
     foreach {- name index} $names {
         if {![dict exists $figures $name]} {
             command_line::fail "int1_settle printed no $name"
         }
+        set start [expr {$index == 0 ? 0.0 : [dict get $figures static_v1_[expr {$index - 1}]] / $vdd}]
         set step  [expr {[lindex $u_step $index] - [lindex $y_step $index]}]
         set seen  [expr {([dict get $figures $name] * 1e-15 + $step * $deck_cs1 * $vdd) / ($deck_ci1 * $vdd)}]
-        set given [expr {($pole1 - 1.0) * [lindex $start $index] + $gain1 * $a1 * $step}]
+        set given [expr {[static_step $curve $a1 $start [expr {$a1 * $step}]] - $start}]
         set error [expr {$seen - $given}]
         set key [format %.4f $step]
         if {![dict exists $table $key] || abs($error) > abs([dict get $table $key])} {
@@ -280,10 +343,10 @@ command_line::main {
     bench::require $settle {settle_error_pct} int1_settle
 
     # Model parameters
-    set pole1 [expr {(1.0 + 10**(-[dict get $ota1 dc_gain_db] / 20.0))
-                     / (1.0 + (1.0 + $a1) * 10**(-[dict get $ota1 dc_gain_db] / 20.0))}]
-    set gain1 [expr {1.0 / (1.0 + (1.0 + $a1) * 10**(-[dict get $ota1 dc_gain_db] / 20.0))}]
-    set table [charge_table $settle $a1 $pole1 $gain1]
+    set steps [llength [regexp -all -inline {let qerr_\w+_fc\s*=} \
+        [bench::read_file [file join $bench_folder int1_settle_body.spice]]]]
+    set curve [static_curve $settle $steps $vdd]
+    set table [charge_table $settle $a1 $curve $vdd]
 
     # OTA1 noise sampled at the end of phase 2, referred to the input: the
     # output noise of the integrator loop scaled by Ci1 / (Ci1 + Cs1)
@@ -300,13 +363,19 @@ command_line::main {
         comparator_offset $comparator_offset \
         full_scale_v $vdd temperature_c $temp \
         cs1_f $cs1 cs2_f $cs2 cf2_f $cf2 ci2_f $ci2 ota1_noise_v $ota1_noise_v \
-        charge_points [dict size $table] \
+        charge_points [dict size $table] static_points [llength $curve] \
         fft_points $fft_points bits [expr {$settle_bits + $fft_points}] seed $seed \
         sine_bin $tone_bin]
     set index 0
     dict for {step error} $table {
         dict set parameters charge_step_$index $step
         dict set parameters charge_error_$index $error
+        incr index
+    }
+    set index 0
+    foreach point $curve {
+        dict set parameters static_v1_$index [lindex $point 0]
+        dict set parameters static_error_$index [lindex $point 1]
         incr index
     }
 
@@ -374,6 +443,12 @@ command_line::main {
     set index 0
     dict for {step error} $table {
         lappend printed charge_step_$index %.4f $step charge_error_${index}_ppm %.2f [expr {$error * 1e6}]
+        incr index
+    }
+    set index 0
+    foreach point $curve {
+        lappend printed static_v1_$index %.4f [lindex $point 0] \
+            static_error_${index}_ppm %.2f [expr {[lindex $point 1] * 1e6}]
         incr index
     }
     dict for {name seconds} $cpu {

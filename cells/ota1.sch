@@ -27,76 +27,76 @@ C {ipin.sym} -200 520 0 0 {name=p18 lab=RST}
 C {ipin.sym} -200 560 0 0 {name=p19 lab=RSTB}
 T {input pair and tail} 200 -300 0 0 0.3 0.3 {}
 T {------------------------------------------} 200 -280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -160 0 0 {name=M1 L=2 W=120 nf=24 mult=1 ad=17.4 as=18.85 pd=126.96 ps=137.54 nrd=0.0024 nrs=0.0024 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -160 0 0 {name=M1 L=2 W=180 nf=36 mult=1 ad=26.1 as=27.55 pd=190.44 ps=201.02 nrd=0.0016 nrs=0.0016 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -190 0 0 {name=l1 lab=VDDA}
 C {lab_pin.sym} 180 -160 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 220 -130 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 220 -160 0 0 {name=l4 lab=VDDA}
-T {60 uA, W/L of the sources doubled, 0.37 V across it at ss_cold} 270 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 20 0 0 {name=M2 L=1 W=48 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {90 uA for 45 uA of slew current a side, W/L of the sources doubled} 270 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 20 0 0 {name=M2 L=1 W=72 nf=24 mult=1 ad=10.44 as=11.31 pd=78.96 ps=85.54 nrd=0.004 nrs=0.004 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -10 0 0 {name=l5 lab=TAIL}
 C {lab_pin.sym} 180 20 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 220 50 0 0 {name=l7 lab=FN}
 C {lab_pin.sym} 220 20 0 0 {name=l8 lab=TAIL}
-T {lvt for an input CM near 0.6 V, L=1 for gain, gm 0.32 mS} 270 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 20 0 0 {name=M3 L=1 W=48 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt for an input CM near 0.6 V, L=1 for gain} 270 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 20 0 0 {name=M3 L=1 W=72 nf=24 mult=1 ad=10.44 as=11.31 pd=78.96 ps=85.54 nrd=0.004 nrs=0.004 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -10 0 0 {name=l9 lab=TAIL}
 C {lab_pin.sym} 880 20 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 920 50 0 0 {name=l11 lab=FP}
 C {lab_pin.sym} 920 20 0 0 {name=l12 lab=TAIL}
 T {folded cascode} 200 200 0 0 0.3 0.3 {}
 T {------------------------------------------} 200 220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 340 0 0 {name=M4 L=2 W=60 nf=12 mult=1 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 340 0 0 {name=M4 L=2 W=90 nf=18 mult=1 ad=13.05 as=14.5 pd=95.22 ps=105.8 nrd=0.0032 nrs=0.0032 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 310 0 0 {name=l13 lab=VDDA}
 C {lab_pin.sym} 180 340 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 220 370 0 0 {name=l15 lab=XP}
 C {lab_pin.sym} 220 340 0 0 {name=l16 lab=VDDA}
-T {30 uA, the slew current of each output, L=2 for gain} 270 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 520 0 0 {name=M6 L=2 W=96 nf=24 mult=1 ad=13.92 as=15.08 pd=102.96 ps=111.54 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {45 uA, the slew current of each output, L=2 for gain} 270 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 520 0 0 {name=M6 L=2 W=144 nf=36 mult=1 ad=20.88 as=22.04 pd=154.44 ps=163.02 nrd=0.002 nrs=0.002 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 490 0 0 {name=l17 lab=XP}
 C {lab_pin.sym} 180 520 0 0 {name=l18 lab=VCP}
 C {lab_pin.sym} 220 550 0 0 {name=l19 lab=OUTP}
 C {lab_pin.sym} 220 520 0 0 {name=l20 lab=VDDA}
 T {wide, so the top of the swing keeps 0.18 V Vdsat at ff_hot} 270 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M8 L=1 W=12 nf=4 mult=1 ad=1.74 as=2.61 pd=13.16 ps=19.74 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M8 L=1 W=18 nf=6 mult=1 ad=2.61 as=3.48 pd=19.74 ps=26.32 nrd=0.0161 nrs=0.0161 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 670 0 0 {name=l21 lab=OUTP}
 C {lab_pin.sym} 180 700 0 0 {name=l22 lab=VCN}
 C {lab_pin.sym} 220 730 0 0 {name=l23 lab=FP}
 C {lab_pin.sym} 220 700 0 0 {name=l24 lab=VSSA}
 T {folding pole far above the 14 MHz loop} 270 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 880 0 0 {name=M10 L=2 W=36 nf=12 mult=1 ad=5.22 as=6.09 pd=39.48 ps=46.06 nrd=0.0081 nrs=0.0081 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 880 0 0 {name=M10 L=2 W=54 nf=18 mult=1 ad=7.83 as=8.7 pd=59.22 ps=65.8 nrd=0.0054 nrs=0.0054 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 850 0 0 {name=l25 lab=FP}
 C {lab_pin.sym} 180 880 0 0 {name=l26 lab=VBN}
 C {lab_pin.sym} 220 910 0 0 {name=l27 lab=VSSA}
 C {lab_pin.sym} 220 880 0 0 {name=l28 lab=VSSA}
-T {45 uA of each 60 uA sink, fixed by VBN} 270 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1060 0 0 {name=M12 L=1 W=7 nf=2 mult=1 ad=1.015 as=2.03 pd=7.58 ps=15.16 nrd=0.0414 nrs=0.0414 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {68 uA of each 90 uA sink, fixed by VBN} 270 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1060 0 0 {name=M12 L=1 W=10.5 nf=4 mult=1 ad=1.5225 as=2.2837 pd=11.66 ps=17.49 nrd=0.0276 nrs=0.0276 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1030 0 0 {name=l29 lab=FP}
 C {lab_pin.sym} 180 1060 0 0 {name=l30 lab=CTRL}
 C {lab_pin.sym} 220 1090 0 0 {name=l31 lab=VSSA}
 C {lab_pin.sym} 220 1060 0 0 {name=l32 lab=VSSA}
-T {15 uA on CTRL, short and narrow to keep CTRL light} 270 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 340 0 0 {name=M5 L=2 W=60 nf=12 mult=1 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {22 uA on CTRL, short and narrow to keep CTRL light} 270 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 340 0 0 {name=M5 L=2 W=90 nf=18 mult=1 ad=13.05 as=14.5 pd=95.22 ps=105.8 nrd=0.0032 nrs=0.0032 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 310 0 0 {name=l33 lab=VDDA}
 C {lab_pin.sym} 880 340 0 0 {name=l34 lab=VBP}
 C {lab_pin.sym} 920 370 0 0 {name=l35 lab=XN}
 C {lab_pin.sym} 920 340 0 0 {name=l36 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 520 0 0 {name=M7 L=2 W=96 nf=24 mult=1 ad=13.92 as=15.08 pd=102.96 ps=111.54 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 520 0 0 {name=M7 L=2 W=144 nf=36 mult=1 ad=20.88 as=22.04 pd=154.44 ps=163.02 nrd=0.002 nrs=0.002 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 490 0 0 {name=l37 lab=XN}
 C {lab_pin.sym} 880 520 0 0 {name=l38 lab=VCP}
 C {lab_pin.sym} 920 550 0 0 {name=l39 lab=OUTN}
 C {lab_pin.sym} 920 520 0 0 {name=l40 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=M9 L=1 W=12 nf=4 mult=1 ad=1.74 as=2.61 pd=13.16 ps=19.74 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=M9 L=1 W=18 nf=6 mult=1 ad=2.61 as=3.48 pd=19.74 ps=26.32 nrd=0.0161 nrs=0.0161 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 670 0 0 {name=l41 lab=OUTN}
 C {lab_pin.sym} 880 700 0 0 {name=l42 lab=VCN}
 C {lab_pin.sym} 920 730 0 0 {name=l43 lab=FN}
 C {lab_pin.sym} 920 700 0 0 {name=l44 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 900 880 0 0 {name=M11 L=2 W=36 nf=12 mult=1 ad=5.22 as=6.09 pd=39.48 ps=46.06 nrd=0.0081 nrs=0.0081 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 880 0 0 {name=M11 L=2 W=54 nf=18 mult=1 ad=7.83 as=8.7 pd=59.22 ps=65.8 nrd=0.0054 nrs=0.0054 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 850 0 0 {name=l45 lab=FN}
 C {lab_pin.sym} 880 880 0 0 {name=l46 lab=VBN}
 C {lab_pin.sym} 920 910 0 0 {name=l47 lab=VSSA}
 C {lab_pin.sym} 920 880 0 0 {name=l48 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1060 0 0 {name=M13 L=1 W=7 nf=2 mult=1 ad=1.015 as=2.03 pd=7.58 ps=15.16 nrd=0.0414 nrs=0.0414 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1060 0 0 {name=M13 L=1 W=10.5 nf=4 mult=1 ad=1.5225 as=2.2837 pd=11.66 ps=17.49 nrd=0.0276 nrs=0.0276 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1030 0 0 {name=l49 lab=FN}
 C {lab_pin.sym} 880 1060 0 0 {name=l50 lab=CTRL}
 C {lab_pin.sym} 920 1090 0 0 {name=l51 lab=VSSA}
@@ -106,7 +106,7 @@ T {------------------------------------------} 200 1260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1380 0 0 {name=C1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1350 0 0 {name=l53 lab=CSP}
 C {lab_pin.sym} 200 1410 0 0 {name=l54 lab=CCP}
-T {main CMFB capacitor 190 fF, four times the CTRL load} 270 1370 0 0 0.2 0.2 {}
+T {main CMFB capacitor 190 fF, near three times the CTRL load} 270 1370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1380 0 0 {name=C2 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 1350 0 0 {name=l55 lab=DSP}
 C {lab_pin.sym} 520 1410 0 0 {name=l56 lab=DCP}

@@ -387,6 +387,64 @@ output stack with the mirror and cascode voltages of the bias sized with it
 checked on ota1_loop, int1_settle and every whole-circuit bench. The row
 stays in signoff/pending until then.
 
+Three further attempts changed the schematic itself, each run by
+``signoff sim signoff/onasigma.toml int1_settle --corner X`` on a copy of
+the project, and for attempt 6 by ``signoff run signoff/int1.toml --only
+drc,lvs,spec -j 3`` on the drawn core with the new sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt (%)
+     - ss_cold (%)
+     - ff_hot (%)
+   * - 4
+     - every cascode of OTA1, OTA2 and the bias twice as wide, VCP diode
+       0.8/3, VCN diode 0.42/4
+     - 0.154
+     - 0.120
+     - 0.217
+   * - 5
+     - every device of the VBP and VBN families in the bias, OTA1 and OTA2
+       three times as wide at the same currents, VCN diode 0.42/6
+     - 0.092
+     - 0.110
+     - 0.107
+   * - 6
+     - every OTA1 device 1.5 times as wide, so OTA1 draws 180 uA and slews
+       45 uA a side (adopted)
+     - 0.128
+     - 0.089
+     - 0.238
+   * - 6, drawn core
+     - as 6, extracted
+     - 0.203
+     - 0.153
+     - 0.392
+
+Attempt 4 pushed the sources towards triode (0.30 V across the PMOS
+sources and 0.18 V across the NMOS sinks at ff_hot) and lowered the gain
+at the centre to 57 to 61 dB, so it gained nothing. Attempt 5 runs the
+bias lines in moderate inversion and frees about 0.1 V a side, but it
+moves every bias line of the macro and triples the gate load on the bias
+cell, which would need the start-up and wake rows closed again, and it
+still misses at ss_cold, where OTA1 slews for 73 ns of the 150 ns phase.
+Attempt 6 attacks the slewing, which sets the error of the drawn core:
+the slewing of the worst step falls from 61 ns to 46 ns at tt, and the
+drawn core falls from 0.847 % to 0.203 % at tt and from 1.009 % to
+0.153 % at ss_cold. It costs 0.108 mW, and active power reads 0.426 mW at
+tt against 0.5 mW. Copies of ota1_loop, wake and power at every corner of
+their rows met every row with it (phase margins 88.6 to 91.4 degrees,
+bias start-up 4.86 to 5.06 us, wake_bias at most 0.18 %).
+
+The ff_hot figure is the static gain of the output stack at the loop's
+peaks, which attempt 6 leaves where it was. Six attempts show that the
+folded cascode with simple cascodes cannot hold 60 dB at 0.445 V of swing
+a side at ff_hot; meeting the row there needs gain-boosted cascodes or a
+second stage, which changes the OTA1 topology and its layout.
+
 1.10 Bias start-up with its loads
 ---------------------------------
 
@@ -1878,7 +1936,8 @@ equations of the loop, with every non-ideality as a named term around them.
 
    y[n]    = sign(v2[n] + k v1[n] - comparator_offset)
    u[n]    = input + (offset_v + trim_code trim_step_v) / full scale + noise
-   v1[n+1] = clip(pole1 v1[n] + gain1 a1 (u[n] - y[n]) + step_error(u[n] - y[n]), v1_limit)
+   v1[n+1] = clip(x + step_error(u[n] - y[n]), v1_limit), where
+   x + (1 + a1) g(x) = v1[n] + g(v1[n]) + a1 (u[n] - y[n])
    v2[n+1] = clip(pole2 v2[n] + gain2 (a2 v1[n] - f2 y[n]) + noise2, v2_limit)
 
 The terms are listed in the following table. Every parameter comes from
@@ -1902,10 +1961,16 @@ the parameter file, and the model's own defaults are the ideal loop.
    * - Second-integrator settling
      - int2_settled
      - 1 - exp(-2 pi UGF t) with the ota2_loop UGF and 150 ns of phase 2
+   * - Static error of OTA1
+     - static_v1_N, static_error_N
+     - g(v1), the summing-node difference that OTA1 holds at each settled
+       v1 of int1_settle, in full scale, interpolated against v1. It takes
+       the place of ota1_gain_db in the first integrator, and a straight
+       g of slope 1/A is the finite gain A
    * - First-integrator charge error
      - charge_step_N, charge_error_N
-     - int1_settle's qerr figures, less the part that a1 and the OTA1 gain
-       already give, interpolated against u - y
+     - int1_settle's qerr figures, less the part that a1 and g already give
+       from the settled level before each step, interpolated against u - y
    * - Swing limits
      - v1_limit, v2_limit
      - differential output of each OTA with 20 mV across its inputs
@@ -2061,18 +2126,32 @@ was run again with one term removed, by ``tclsh scripts/model.tcl FILE
      - 69.93
      - 56.56
 
-The charge-error table costs 18 dB to 32 dB, and every other term less
-than 0.1 dB. Its large entries are the steps that end at the loop's peaks
-(+0.45 and -0.9 from v1 = +0.38 and -0.29 to +0.47 and -0.47, and the
-worst steps from the peaks), 150 ppm to 680 ppm of full scale. The steps
-that end near zero carry less than 35 ppm. This is the OTA1 output-stack
-headroom of note 1.9. Because the table is against the step alone, the
-model applies the error of a step that ended at a peak to every step of
-that size wherever v1 stands, which makes the error a steep, uneven
-function of u - y (-275 ppm at +0.45 and +2 ppm at +0.5 at tt). These
-runs do not show how much of the cost would remain with an error that
-depends on v1. A table against v1 as well would need int1_settle steps that
-end at several levels of v1.
+In that first form of the bench, the charge-error table cost 18 dB to
+32 dB, and every other term less than 0.1 dB. Its large entries were the steps that end at the loop's peaks, 150 ppm
+to 680 ppm of full scale, and the steps that end near zero carried less
+than 35 ppm. Most of such an entry is static: OTA1 holds a summing-node
+difference g(v1) that grows faster than v1 near the peaks (note 1.9), and
+the table, being against the step alone, applied the error of a step that
+ended at a peak to every step of that size wherever v1 stood (-275 ppm at
++0.45 and +2 ppm at +0.5 at tt).
+
+The model now carries g(v1) as its own term. int1_settle prints the settled
+v1 and summing-node difference after each of its twelve steps, which trace
+g from -0.47 to +0.47 of full scale, and the sndr bench passes them to the
+model as static_v1_N and static_error_N. The charge on the summing node
+then gives v1' + (1 + a1) g(v1') = v1 + g(v1) + a1 (u - y), so g only
+leaks charge through Cs1 at each step, and the part carried by Ci1
+returns in the next step. The table keeps what the static curve does not
+explain from the level before each step, which is the charge that did not
+settle in phase 2. The summing-node parasitic is left out of the
+returning part. With the same OTA1 (the sizes before attempt 6 of note
+1.9), ``signoff sim signoff/onasigma.toml sndr --corner tt --out
+build/me/sndr_tt`` read g of 517 ppm at +0.47 and 43 ppm at +0.09, a
+remaining table of -23 ppm to +22 ppm, and 86.3 dB at -6 dBFS against 62.3
+dB before. The small remaining table shows that the static curve and the
+ratio explain the int1_settle steps to within about 20 ppm. tests/cases/model/static_gain.test checks the term:
+a constant g acts as an input offset of -g, and a straight g of slope 1/100
+gives the mean of a 40 dB OTA.
 
 7.4 Planted fault in the second integrator
 ------------------------------------------

@@ -504,14 +504,14 @@ foreach side {P N} {
 
 # pair: whole device {generator w l nf}, units a device, nets of A, nets of B
 set ota_pairs {
-    input    {{pfet_01v8_lvt 48 1 12}  4  {FN SUMN TAIL TAIL}   {FP SUMP TAIL TAIL}}
-    source   {{pfet_01v8_lvt 60 2 12}  2  {XP VBP VDDA VDDA}    {XN VBP VDDA VDDA}}
-    pcascode {{pfet_01v8_lvt 96 2 24}  2  {V1P VCP XP VDDA}     {V1N VCP XN VDDA}}
-    ncascode {{nfet_01v8     12 1 4}   2  {V1P VCN FP VSSA}     {V1N VCN FN VSSA}}
-    mirror   {{nfet_01v8     36 2 12}  2  {FP VBN VSSA VSSA}    {FN VBN VSSA VSSA}}
-    cmfb     {{nfet_01v8     7  1 2}   2  {FP CTRL VSSA VSSA}   {FN CTRL VSSA VSSA}}
+    input    {{pfet_01v8_lvt 72 1 24}  4  {FN SUMN TAIL TAIL}   {FP SUMP TAIL TAIL}}
+    source   {{pfet_01v8_lvt 90 2 18}  2  {XP VBP VDDA VDDA}    {XN VBP VDDA VDDA}}
+    pcascode {{pfet_01v8_lvt 144 2 36} 2  {V1P VCP XP VDDA}     {V1N VCP XN VDDA}}
+    ncascode {{nfet_01v8     18 1 6}   2  {V1P VCN FP VSSA}     {V1N VCN FN VSSA}}
+    mirror   {{nfet_01v8     54 2 18}  2  {FP VBN VSSA VSSA}    {FN VBN VSSA VSSA}}
+    cmfb     {{nfet_01v8     10.5 1 4} 2  {FP CTRL VSSA VSSA}   {FN CTRL VSSA VSSA}}
 }
-set ota_tail    {pfet_01v8_lvt 120 2 24}
+set ota_tail    {pfet_01v8_lvt 180 2 36}
 set ota_switch  [dict get $gate_sizes tgate_small]
 set ota_sense   9.85
 set ota_hold    4.85

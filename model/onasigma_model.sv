@@ -44,6 +44,12 @@ module onasigma_model;
   real ci2_f         = 0.0;
   real ota1_noise_v  = 0.0;
 
+  // Static summing-node error of OTA1 against v1, both in full scale. Where
+  // it is given, it takes the place of ota1_gain_db in the first integrator.
+  real static_points = 0.0;
+  real static_v1    [0:31];
+  real static_error [0:31];
+
   // Charge error of each first-integrator step, against the step u - y
   real charge_points = 0.0;
   real charge_step  [0:31];
@@ -102,6 +108,7 @@ module onasigma_model;
     `TAKE(ci2_f)
     `TAKE(ota1_noise_v)
     `TAKE(charge_points)
+    `TAKE(static_points)
     `TAKE(reset_cycles)
     `TAKE(input_dc)
     `TAKE(sine_dbfs)
@@ -115,6 +122,12 @@ module onasigma_model;
     else if ($sscanf(name, "charge_error_%d", index) == 1 && index >= 0 && index < 32
              && name == $sformatf("charge_error_%0d", index))
       charge_error[index] = value;
+    else if ($sscanf(name, "static_v1_%d", index) == 1 && index >= 0 && index < 32
+             && name == $sformatf("static_v1_%0d", index))
+      static_v1[index] = value;
+    else if ($sscanf(name, "static_error_%d", index) == 1 && index >= 0 && index < 32
+             && name == $sformatf("static_error_%0d", index))
+      static_error[index] = value;
     else
       fail($sformatf("%s line %0d: unknown parameter '%s'", params_path, line, name));
   endtask
@@ -162,6 +175,12 @@ module onasigma_model;
     for (int i = 1; i < charge_points; i++)
       if (charge_step[i] <= charge_step[i-1])
         fail("charge_step_N must rise with N");
+    if (static_points == 1 || static_points < 0 || static_points > 32
+        || static_points != $floor(static_points))
+      fail("static_points must be 0 or a whole number from 2 to 32");
+    for (int i = 1; i < static_points; i++)
+      if (static_v1[i] <= static_v1[i-1])
+        fail("static_v1_N must rise with N");
     if (bits < 1 || bits != $floor(bits) || reset_cycles < 0 || reset_cycles != $floor(reset_cycles))
       fail("bits and reset_cycles must be whole numbers");
     if (trim_code != $floor(trim_code))
@@ -209,6 +228,31 @@ module onasigma_model;
     return charge_error[int'(charge_points) - 1];
   endfunction
 
+  // Static error of OTA1 at v1, by linear interpolation, and along the end
+  // segments beyond the table
+  function automatic real static_gain_error(input real level);
+    int i;
+    if (static_points == 0)
+      return 0.0;
+    for (i = 1; i < static_points - 1; i++)
+      if (level <= static_v1[i])
+        break;
+    return static_error[i-1] + (level - static_v1[i-1]) * (static_error[i] - static_error[i-1])
+                               / (static_v1[i] - static_v1[i-1]);
+  endfunction
+
+  // First-integrator step with the static error g: the charge on the summing
+  // node gives v1' + (1 + a1) g(v1') = v1 + g(v1) + a1 (u - y), solved by
+  // fixed-point iteration, which converges at once because g' is near 1/A.
+  function automatic real static_step(input real level, input real drive);
+    real target, result;
+    target = level + static_gain_error(level) + drive;
+    result = target;
+    repeat (4)
+      result = target - (1.0 + a1) * static_gain_error(result);
+    return result;
+  endfunction
+
   function automatic real clip(input real value, input real limit);
     if (value > limit)
       return limit;
@@ -246,8 +290,8 @@ module onasigma_model;
     check_parameters();
 
     // Derived terms
-    pole1 = leak(ota1_gain_db, a1);
-    gain1 = transfer(ota1_gain_db, a1);
+    pole1 = static_points > 0 ? 1.0 : leak(ota1_gain_db, a1);
+    gain1 = static_points > 0 ? 1.0 : transfer(ota1_gain_db, a1);
     pole2 = leak(ota2_gain_db, a2 + f2);
     gain2 = transfer(ota2_gain_db, a2 + f2) * int2_settled;
 
@@ -273,6 +317,7 @@ module onasigma_model;
     $display("input_offset = %.6e", input_offset);
     $display("ktc1_rms = %.6e", ktc1_rms);
     $display("ota1_rms = %.6e", ota1_rms);
+    $display("static_points = %0d", int'(static_points));
     $display("ktc2_rms = %.6e", ktc2_rms);
 
     bit_file = $fopen(bits_path, "w");
@@ -293,7 +338,10 @@ module onasigma_model;
       u = input_dc + amplitude * $sin(2.0 * PI * sine_bin * n / fft_points);
       u = u + input_offset + ktc1_rms * gaussian() + ota1_rms * gaussian();
 
-      v1_next = pole1 * v1 + gain1 * a1 * (u - y) + step_error(u - y);
+      if (static_points > 0)
+        v1_next = static_step(v1, a1 * (u - y)) + step_error(u - y);
+      else
+        v1_next = pole1 * v1 + gain1 * a1 * (u - y) + step_error(u - y);
       v2_next = pole2 * v2 + gain2 * (a2 * v1 - f2 * y) + ktc2_rms * gaussian();
 
       v1 = clip(v1_next, v1_limit);

@@ -1,0 +1,46 @@
+# ==============================================================================
+#  datasheet_plots.gp    wake-up and trim plots of the datasheet
+# ==============================================================================
+
+if (!exists("wake")) wake = "build/plots/wake_plot.txt"
+if (!exists("trim")) trim = "build/plots/trim_offsets.txt"
+
+set terminal pngcairo size 720,480 font "sans,10"
+set grid
+
+# ------------------------------------------------------------------------------
+#  Wake-up
+# ------------------------------------------------------------------------------
+# wrdata columns: time, then one value column after each further time column
+set output "doc/wake.png"
+set multiplot layout 3,1 title "Wake-up on transistors, tt, zero input"
+set lmargin 10
+set xrange [0:12]
+unset xlabel
+set ylabel "V"
+set yrange [-0.1:2.0]
+set key top left horizontal
+plot wake using ($1*1e6):2 with lines linewidth 2 title "EN", \
+     wake using ($1*1e6):4 with lines linewidth 2 title "DVALID"
+set ylabel "V"
+set autoscale y
+plot wake using ($1*1e6):($8-$10) with lines title "v1 (V1P - V1N)", \
+     wake using ($1*1e6):($12-$14) with lines title "v2 (V2P - V2N)"
+set xlabel "Time (us)"
+set ylabel "uA"
+plot wake using ($1*1e6):(-$16*1e6) with lines title "VDDA supply current"
+unset multiplot
+
+# ------------------------------------------------------------------------------
+#  Offset against trim code
+# ------------------------------------------------------------------------------
+# Columns of the trim sweep: sign, magnitude, input-referred offset (mV)
+set output "doc/trim.png"
+set title "Input-referred offset against trim code, tt, mismatch-free, weights measured and summed"
+set xrange [-32:32]
+set autoscale y
+set xlabel "Trim code (TRIM[5] the sign, TRIM[4:0] the magnitude)"
+set ylabel "Offset (mV)"
+unset key
+plot trim using ($1 == 1 ? -$2 : $2):3 every ::1 smooth unique with lines notitle, \
+     trim using ($1 == 1 ? -$2 : $2):3 every ::1 with points pointtype 7 pointsize 0.5 notitle
