@@ -2163,11 +2163,10 @@ falls from 2 to 1. The ideal model with a2 = 1 (a parameter file with
 -6 dBFS. The sndr bench reads a2 from spice/int2.spice, so the fault reaches
 the model through the netlist. The faulted copy, run by ``signoff run
 signoff/onasigma.toml --only faults -j 1``, read a2 = 1.000 and gave
-53.5 dB, 54.8 dB and 53.0 dB at tt, ss_cold and ff_hot. Because the sndr
-row misses without the fault too, the faults check cannot count it as
-caught until that row passes, and the fault stands in signoff/pending.
-That run was stopped during its reference run of every clean row, which
-costs about as much as the whole configuration.
+53.5 dB, 54.8 dB and 53.0 dB at tt, ss_cold and ff_hot, in the first
+form of the bench, when the sndr row missed without the fault too. The
+row now passes without it (note 7.7), and the faults check of the whole
+sign-off run judges the fault against it.
 
 7.5 Model records
 -----------------
@@ -2221,3 +2220,49 @@ The comparator offset deck first drove the clock generator through the two
 clock-gate cells of the sequencer and ramped over 20 decisions, which cost
 43 s at tt. It now drives the clock generator from the bench clock driver
 and ramps over 10 decisions, 15 s.
+
+7.7 SNDR with the static term
+-----------------------------
+
+The next table gives the sndr bench with the static term of note 7.3 and
+the OTA1 of attempt 6 of note 1.9, on the schematic, run by ``signoff sim
+signoff/onasigma.toml sndr --corner X --out build/me/sndr2_X`` three at a
+time beside other runs. The figures of note 7.2 are those of the first
+form of the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sndr_db at -6 dBFS
+     - 85.30
+     - 88.01
+     - 85.84
+   * - dr_db (stretch row)
+     - 88.83
+     - 90.51
+     - 88.05
+   * - g at -0.47 and +0.47 of full scale (ppm)
+     - -505, +504
+     - -309, +368
+     - -812, +825
+   * - Remaining charge-error table (ppm)
+     - -19.9 to +19.3
+     - -16.4 to +19.6
+     - -72.7 to +88.4
+   * - settle_error_pct of int1_settle
+     - 0.128
+     - 0.089
+     - 0.238
+   * - CPU of the bench (s)
+     - 197.0
+     - 296.2
+     - 172.8
+
+Every corner meets 80 dB. The planted Cs2 fault (note 7.4) took the model
+to 53 to 55 dB in the first form, so it now falls on a row that passes
+without it.
+

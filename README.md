@@ -57,17 +57,15 @@ that depend on the loop model, stand in signoff/pending.
 | Power-down current | at most 0.2 uA | 0.058 uA | | 3.06 uA (printed only) |
 | Converting a sine, rms error | at most 1 % | 0.028 % | | |
 | Converting DC, worst error | at most 1 % | 0.073 % | 0.012 % | 0.165 % |
-| SNDR at -6 dBFS, 3076 Hz (model) | at least 80 dB | 62.3 dB (missed) | 69.9 dB (missed) | 56.5 dB (missed) |
-| Dynamic range (model) | at least 90 dB | 73.7 dB (printed only) | 74.7 dB (printed only) | 73.8 dB (printed only) |
+| SNDR at -6 dBFS, 3076 Hz (model) | at least 80 dB | 85.3 dB | 88.0 dB | 85.8 dB |
+| Dynamic range (model) | at least 90 dB | 88.8 dB (printed only) | 90.5 dB (printed only) | 88.0 dB (printed only) |
 
 The two model rows come from `signoff sim signoff/onasigma.toml sndr --corner X`.
 That bench simulates the OTA loops, the first-integrator steps and the
 comparator at the corner, reads the capacitor ratios from the netlists, and
 runs the real-number loop model (model/onasigma_model.sv) on those
-parameters. The model misses 80 dB at every corner because of the charge
-error of the first integrator at the loop's peaks (design note 7.3), the
-same OTA1 shortfall as the first-integrator row. Without that term the
-model gives 86.4 dB, 87.9 dB and 88.1 dB. The ideal loop gives 88.8 dB.
+parameters, with the static error of OTA1 against v1 traced by the
+first-integrator steps (design note 7.3). The ideal loop gives 88.8 dB.
 
 The first integrator is drawn in Magic (design note 5), and
 signoff/int1.toml judges it alone. Its DRC is clean in Magic and in the
