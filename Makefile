@@ -81,7 +81,15 @@ build/rtl/sequencer_logic.vvp: build/rtl/sequencer_logic.v
 # ---------------------------------------------------------------- main job
 # The whole modulator converting a sine at the typical corner.
 demo: all
-	signoff sim signoff/onasigma.toml convert_sine --corner tt
+	@command -v gnuplot >/dev/null || { apt-get update -qq && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox; }
+	signoff sim signoff/onasigma.toml sndr --corner tt --out build/demo/sndr
+	tclsh scripts/model_records.tcl -params build/demo/sndr/spec/sndr/tt/model/tone.params \
+	  -out build/demo -sweeps 0
+	gnuplot -e "records='build/demo'; plots='build/demo'; spectrum_only=1" doc/model_plots.gp
+	@echo "demo: the spectrum is build/demo/model_spectrum.png"
+	@echo "demo: the transistor runs are make test (every bench at every corner) and,"
+	@echo "      one at a time, signoff sim signoff/onasigma.toml convert_sine --corner tt"
 
 # ---------------------------------------------------------------- tests
 test: all check-scripts signoff
@@ -160,14 +168,15 @@ times: all
 # then sweeps amplitude, tone frequency and DC level. The tables stay in
 # build/model_records, and gnuplot draws the datasheet plots into doc/.
 MODEL_RECORDS := build/model_records
+MODEL_CORNER  := tt
 
 model_records: all
 	@command -v gnuplot >/dev/null || { apt-get update -qq && \
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox; }
-	signoff sim signoff/onasigma.toml sndr --corner tt --out $(MODEL_RECORDS)/sndr
-	tclsh scripts/model_records.tcl -params $(MODEL_RECORDS)/sndr/spec/sndr/tt/model/tone.params \
-	  -out $(MODEL_RECORDS)
-	gnuplot -e "records='$(MODEL_RECORDS)'" doc/model_plots.gp
+	signoff sim signoff/onasigma.toml sndr --corner $(MODEL_CORNER) --out $(MODEL_RECORDS)/sndr
+	tclsh scripts/model_records.tcl \
+	  -params $(MODEL_RECORDS)/sndr/spec/sndr/$(MODEL_CORNER)/model/tone.params -out $(MODEL_RECORDS)
+	gnuplot -e "records='$(MODEL_RECORDS)'; corner='$(MODEL_CORNER)'" doc/model_plots.gp
 
 # ---------------------------------------------------------------- layout
 # Magic draws int1 and fails on any DRC error, and signoff/int1.toml judges

@@ -3,6 +3,8 @@
 # ==============================================================================
 
 if (!exists("records")) records = "build/model_records"
+if (!exists("corner"))  corner  = "tt"
+if (!exists("plots"))   plots   = "doc"
 
 set terminal pngcairo size 720,420 font "sans,10"
 set grid
@@ -11,8 +13,8 @@ set key top right
 # ------------------------------------------------------------------------------
 #  Output spectrum at -6 dBFS
 # ------------------------------------------------------------------------------
-set output "doc/model_spectrum.png"
-set title "Model output spectrum, -6 dBFS at 3076 Hz, tt, 65536-point Hann FFT"
+set output plots."/model_spectrum.png"
+set title "Model output spectrum, -6 dBFS at 3076 Hz, ".corner.", 65536-point Hann FFT"
 set logscale x
 set xrange [50:1.6e6]
 set yrange [-160:0]
@@ -21,11 +23,13 @@ set ylabel "Level (dBFS)"
 set arrow 1 from 10e3, -160 to 10e3, 0 nohead dashtype 2
 plot records."/spectrum_minus6.txt" using 1:2 with lines linewidth 1 notitle
 
+if (exists("spectrum_only")) exit
+
 # ------------------------------------------------------------------------------
 #  SNDR against input amplitude
 # ------------------------------------------------------------------------------
-set output "doc/model_sndr.png"
-set title "Model SNDR in 10 kHz against input amplitude, tone at 3076 Hz, tt"
+set output plots."/model_sndr.png"
+set title "Model SNDR in 10 kHz against input amplitude, tone at 3076 Hz, ".corner
 unset logscale x
 unset arrow 1
 set xrange [-80:0]

@@ -10,7 +10,7 @@ set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder command_line.tcl]
 source [file join $script_folder model.tcl]
 
-set usage "model_records.tcl -params TONE.params -out FOLDER"
+set usage "model_records.tcl -params TONE.params -out FOLDER ?-sweeps 1?"
 
 set fft_points  65536
 set settle_bits 4096
@@ -61,7 +61,7 @@ proc spectrum {path} {
 # ------------------------------------------------------------------------------
 
 command_line::main {
-    lassign [command_line::parse $argv {-params {} -out {}} $usage] options positional
+    lassign [command_line::parse $argv {-params {} -out {} -sweeps 1} $usage] options positional
     if {[llength $positional] != 0} {
         command_line::fail "unexpected arguments: $positional\nusage: $usage"
     }
@@ -84,6 +84,15 @@ command_line::main {
     dict set base bits [expr {$settle_bits + $fft_points}]
     dict set base fft_points $fft_points
     dict unset base input_dc
+
+    # Spectrum at -6 dBFS alone, without the sweeps
+    if {![dict get $options -sweeps]} {
+        set bits [model::run $runs amplitude_minus6 [dict replace $base sine_dbfs -6 sine_bin $tone_bin]]
+        set result [model::sndr $bits]
+        write_table [file join $folder spectrum_minus6.txt] "frequency_hz  level_dbfs" [spectrum $bits]
+        command_line::print_figures [list sndr_db %.2f [dict get $result sndr_db]]
+        return
+    }
 
     # Amplitude sweep at bin 63
     set rows {}

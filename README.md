@@ -121,7 +121,7 @@ and then runs.
 
 | Command | What it does |
 |---|---|
-| `make demo` | the main job: the whole modulator, every block as transistors, converting a 5 kHz sine at -6 dBFS at the typical corner in two runs of half a period (`signoff sim signoff/onasigma.toml convert_sine --corner tt`, about 20 minutes) |
+| `make demo` | the main job, about 4 minutes: the block benches of the sndr bench at the typical corner on transistors (OTA loops, first-integrator steps, comparator), then the loop model on their parameters, printing SNDR at -6 dBFS and drawing its spectrum into build/demo/model_spectrum.png. The whole-circuit transistor runs are in `make test`, or one at a time as `signoff sim signoff/onasigma.toml convert_sine --corner tt` (about 20 minutes) |
 | `make test` | the tests: the measurement-script cases (`tclsh tests/run.tcl`), then `signoff run` on every configuration in signoff/, then the list of open items |
 
 CI runs `.ci/run`, which calls `make test`.
@@ -137,7 +137,8 @@ recorded in doc/design_notes.rst and doc/ci_times.rst.
 | `make trim_mismatch` | the trim sweep over the eight mismatch samples at tt |
 | `make times` | every bench at every corner of its rows, each run timed |
 | `make layout` | Magic draws the first integrator into build/layout/int1.gds and checks DRC; the signoff target runs it first |
-| `make model_records` | the model at tt with the parameters of the sndr bench, swept over amplitude, tone frequency and DC level, and the datasheet plots doc/model_spectrum.png and doc/model_sndr.png |
+| `make model_records` | the model with the parameters of the sndr bench at MODEL_CORNER (tt unless given), swept over amplitude, tone frequency and DC level, and the datasheet plots doc/model_spectrum.png and doc/model_sndr.png |
+| `make plots` | the datasheet plots of the transistor runs at tt: the wake-up waveform (doc/wake.png) and the offset against trim code (doc/trim.png) |
 
 ## 4 Tools
 
