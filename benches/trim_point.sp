@@ -154,9 +154,9 @@ set weight8_mv  = $&weight8
 set weight16_mv = $&weight16
 
 * ---------------------------------------------------------------- search
-* Until the loop model exists, the production procedure runs on the offset
-* and weights just measured. The call prints the pin word TRIM[5:0] as a
-* number, or nothing if the search fails, which leaves the word at -1.
+* The production search runs on the loop model, given the offset and weights
+* just measured. The call prints the pin word TRIM[5:0] as a number, or
+* nothing if the search fails, which leaves the word at -1.
 set chosen = `tclsh @ROOT@/benches/trim_search.tcl word @FULLSCALE@ $offset_27c_mv $weight1_mv $weight2_mv $weight4_mv $weight8_mv $weight16_mv`
 let trim_word = -1
 let trim_word = $chosen

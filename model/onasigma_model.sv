@@ -30,10 +30,14 @@ module onasigma_model;
   // Comparator offset, in full scale at the adder (v2 + k v1)
   real comparator_offset = 0.0;
 
-  // Input-referred offset and trim DAC, in volts, with a signed code
+  // Input-referred offset and trim DAC, in volts, with a signed code. A
+  // code moves the offset by trim_step_v a unit, or, where the shifts of the
+  // magnitude bits are given (trim_weight_0 for TRIM[0] up to trim_weight_4),
+  // by the sum of its bits' shifts in the direction of its sign.
   real offset_v     = 0.0;
   real trim_step_v  = 0.0;
   real trim_code    = 0.0;
+  real trim_weight [0:4];
   real full_scale_v = 1.8;
 
   // Noise: capacitors in farads, OTA1 input noise in volts rms a sample
@@ -115,6 +119,9 @@ module onasigma_model;
     else if ($sscanf(name, "charge_error_%d", index) == 1 && index >= 0 && index < 32
              && name == $sformatf("charge_error_%0d", index))
       charge_error[index] = value;
+    else if ($sscanf(name, "trim_weight_%d", index) == 1 && index >= 0 && index < 5
+             && name == $sformatf("trim_weight_%0d", index))
+      trim_weight[index] = value;
     else
       fail($sformatf("%s line %0d: unknown parameter '%s'", params_path, line, name));
   endtask
@@ -166,6 +173,13 @@ module onasigma_model;
       fail("bits and reset_cycles must be whole numbers");
     if (trim_code != $floor(trim_code))
       fail("trim_code must be a whole number");
+    for (int i = 0; i < 5; i++)
+      if (trim_weight[i] < 0.0)
+        fail("trim_weight_N must not be negative");
+    if (weighted_trim() && trim_step_v != 0.0)
+      fail("give trim_step_v or trim_weight_N, not both");
+    if (weighted_trim() && (trim_code > 31.0 || trim_code < -31.0))
+      fail("trim_code must lie from -31 to 31 with trim_weight_N");
     if (full_scale_v <= 0.0 || v1_limit <= 0.0 || v2_limit <= 0.0)
       fail("full_scale_v and the swing limits must be positive");
     if (cs1_f < 0.0 || cs2_f < 0.0 || cf2_f < 0.0 || ci2_f < 0.0 || ota1_noise_v < 0.0)
@@ -177,6 +191,27 @@ module onasigma_model;
   // ==========================================================================
   //  Loop terms
   // ==========================================================================
+
+  function automatic bit weighted_trim();
+    for (int i = 0; i < 5; i++)
+      if (trim_weight[i] != 0.0)
+        return 1;
+    return 0;
+  endfunction
+
+  // Input-referred shift of the trim code, in volts
+  function automatic real trim_shift();
+    int  magnitude;
+    real shift;
+    if (!weighted_trim())
+      return trim_code * trim_step_v;
+    magnitude = trim_code < 0.0 ? int'(-trim_code) : int'(trim_code);
+    shift = 0.0;
+    for (int i = 0; i < 5; i++)
+      if (magnitude & (1 << i))
+        shift = shift + trim_weight[i];
+    return trim_code < 0.0 ? -shift : shift;
+  endfunction
 
   // Finite OTA gain A, from the charge on the summing node: the pole moves
   // to (1 + 1/A) / (1 + (1 + Cs/Ci)/A) and the input charge is scaled by
@@ -207,14 +242,6 @@ module onasigma_model;
         return charge_error[i-1] + share * (charge_error[i] - charge_error[i-1]);
       end
     return charge_error[int'(charge_points) - 1];
-  endfunction
-
-  function automatic real clip(input real value, input real limit);
-    if (value > limit)
-      return limit;
-    if (value < -limit)
-      return -limit;
-    return value;
   endfunction
 
   // Seeded Gaussian of unit rms, from integer draws of rms 1e6
@@ -258,7 +285,7 @@ module onasigma_model;
     ota1_rms = ota1_noise_v / full_scale_v;
     ktc2_rms = ci2_f > 0.0 ? $sqrt(4.0 * kt * (cs2_f + cf2_f)) / ci2_f / full_scale_v : 0.0;
 
-    input_offset = (offset_v + trim_code * trim_step_v) / full_scale_v;
+    input_offset = (offset_v + trim_shift()) / full_scale_v;
     amplitude    = 10.0 ** (sine_dbfs / 20.0);
     noise_seed   = int'(seed);
 
@@ -291,13 +318,26 @@ module onasigma_model;
     for (int n = 0; n < bits; n++) begin
       y = (v2 + k * v1 - comparator_offset >= 0.0) ? 1.0 : -1.0;
       u = input_dc + amplitude * $sin(2.0 * PI * sine_bin * n / fft_points);
-      u = u + input_offset + ktc1_rms * gaussian() + ota1_rms * gaussian();
+      u = u + input_offset;
 
-      v1_next = pole1 * v1 + gain1 * a1 * (u - y) + step_error(u - y);
-      v2_next = pole2 * v2 + gain2 * (a2 * v1 - f2 * y) + ktc2_rms * gaussian();
+      // Terms that are off are skipped to save CPU. A draw is skipped only
+      // while its term is off, so a run with every noise term on keeps the
+      // bits of its seed.
+      if (ktc1_rms > 0.0)
+        u = u + ktc1_rms * gaussian();
+      if (ota1_rms > 0.0)
+        u = u + ota1_rms * gaussian();
 
-      v1 = clip(v1_next, v1_limit);
-      v2 = clip(v2_next, v2_limit);
+      v1_next = pole1 * v1 + gain1 * a1 * (u - y);
+      if (charge_points > 0)
+        v1_next = v1_next + step_error(u - y);
+      v2_next = pole2 * v2 + gain2 * (a2 * v1 - f2 * y);
+      if (ktc2_rms > 0.0)
+        v2_next = v2_next + ktc2_rms * gaussian();
+
+      // Swing limits
+      v1 = v1_next > v1_limit ? v1_limit : (v1_next < -v1_limit ? -v1_limit : v1_next);
+      v2 = v2_next > v2_limit ? v2_limit : (v2_next < -v2_limit ? -v2_limit : v2_next);
 
       $fwrite(bit_file, "%0d", y > 0.0);
       written++;

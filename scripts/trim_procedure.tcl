@@ -2,6 +2,8 @@
 #  trim_procedure.tcl    production offset trim search
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] bitstream.tcl]
+
 namespace eval ::trim {
     variable magnitude_bits {16 8 4 2 1}
 }
@@ -35,4 +37,28 @@ proc ::trim::search {measure} {
         }
     }
     return [dict create sign $sign magnitude $magnitude]
+}
+
+# ------------------------------------------------------------------------------
+#  Counts
+# ------------------------------------------------------------------------------
+
+# Ones among the first WINDOW bits of a bit file, less half the window, so
+# zero means no measurable offset. One more one is one less zero, so a count
+# is 2/WINDOW of full scale. Bits after the window are ignored.
+proc ::trim::count {path window} {
+    if {$window <= 0 || $window % 2} {
+        command_line::fail "the window must be a positive even number of bits, not $window"
+    }
+    set bits [bitstream::read $path]
+    if {[llength $bits] < $window} {
+        command_line::fail "$path holds [llength $bits] bits, fewer than the window of $window"
+    }
+    set ones [llength [lsearch -all -exact [lrange $bits 0 [expr {$window - 1}]] 1]]
+    return [expr {$ones - $window / 2}]
+}
+
+# Input-referred size of one count, in the unit of the full scale
+proc ::trim::count_step {window fullscale} {
+    expr {2.0 * $fullscale / $window}
 }
