@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-#  trim_search.tcl    production trim of one mismatch sample on transistors
+#  trim_search.tcl    production trim of one mismatch sample
 # ==============================================================================
 #
 # The offset and DAC weights are measured on transistors at 27 C, the

@@ -1877,7 +1877,7 @@ equations of the loop, with every non-ideality as a named term around them.
 .. code-block:: text
 
    y[n]    = sign(v2[n] + k v1[n] - comparator_offset)
-   u[n]    = input + (offset_v + trim_code trim_step_v) / full scale + noise
+   u[n]    = input + (offset_v + trim_shift(trim_code)) / full scale + noise
    v1[n+1] = clip(pole1 v1[n] + gain1 a1 (u[n] - y[n]) + step_error(u[n] - y[n]), v1_limit)
    v2[n+1] = clip(pole2 v2[n] + gain2 (a2 v1[n] - f2 y[n]) + noise2, v2_limit)
 
@@ -1917,8 +1917,11 @@ the parameter file, and the model's own defaults are the ideal loop.
      - 4kT/C of Cs1 at the input and of Cs2 and Cf2 at v2, and the .noise
        output of the OTA1 loop in phase 2 scaled by Ci1 / (Ci1 + Cs1)
    * - Offset and trim
-     - offset_v, trim_step_v, trim_code
-     - not set by the sndr bench (zero)
+     - offset_v, trim_code, and trim_step_v or trim_weight_0 to
+       trim_weight_4. The shift is trim_code trim_step_v, or the sum of the
+       weights of the code's magnitude bits with the code's sign
+     - not set by the sndr bench (zero). trim_search sets the measured
+       offset and weights (7.7)
    * - Reset
      - reset_cycles
      - RESET_CYCLES of rtl/sequencer.sv. The integrators are held at zero
@@ -2142,3 +2145,162 @@ The comparator offset deck first drove the clock generator through the two
 clock-gate cells of the sequencer and ramped over 20 decisions, which cost
 43 s at tt. It now drives the clock generator from the bench clock driver
 and ramps over 10 decisions, 15 s.
+
+7.7 Production trim on the model
+--------------------------------
+
+The offset is trimmed in production at 27 C with the input shorted. The
+tester counts the ones of a window of N bits from DVALID at each code it
+tries, and the count less N/2 is the residual offset in counts of 2/N of
+full scale. The search (scripts/trim_procedure.tcl) first counts code 0,
+whose sign sets TRIM[5], and then tries the magnitude bits from TRIM[4]
+down. A bit is kept when its count is zero or still has the sign of the
+untrimmed count, so the search ends at the largest magnitude that does
+not overshoot by a count, after six measurements.
+
+trim_search runs this procedure on the loop model. Its ngspice session
+measures the offset at code 0 and the five weights of the sign that opposes
+that offset at 27 C on transistors (note 2.6), and then calls the bench's
+search step, which runs ``scripts/trim_model.tcl search``. Each measurement
+is one model run of N bits with the input shorted, the measured offset as
+``offset_v`` and the measured weights as ``trim_weight_0`` to
+``trim_weight_4``. Each magnitude bit moves the offset by its own weight in
+the direction of the code's sign. The other loop terms stay ideal, because
+the open-loop segments already toggle the DAC bit every cycle as the loop
+does at zero input, so the offset they measure holds the first
+integrator's own errors. The chosen code is then measured on transistors
+at the row's temperature, as before.
+
+The window is 32768 bits, 10.2 ms at 3.2 MHz. One count is then 0.110 mV
+at 1.8 V, which is 1/6.5 of the nominal trim step of 0.72 mV and 1/6.0 of
+the smallest step found over the mismatch samples, 0.661 mV (section 4).
+The loop state at the end of the window can add about one count more
+(finding C4 of the design review).
+The model's input noise is an estimate, kT/C of the nominal 1 pF Cs1 at
+27 C and the OTA1 figure of the sndr bench at tt (146.5 uV rms a sample),
+and measurement k of a search uses seed k. Averaged over the window, that
+noise moves the counted offset by about 1 uV rms.
+
+The weights are measured for one sign only, and the model applies them to
+either sign. If the model chose a nonzero magnitude of the other sign, the
+code would rest on weights that were never measured, so the search step
+fails then. The model reads the sign of the measured offset at every
+point of the run below.
+
+The table gives every point of ``signoff sim signoff/onasigma.toml
+trim_search --corner tt --out build/trim_runs/tt``. The code, the model's
+untrimmed count and the residual counted at the chosen code depend only on
+the 27 C measurement, which gave the same figures at every row temperature
+of a sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Offset at 27 C (mV)
+     - Model, untrimmed (mV)
+     - Code
+     - Model, residual (mV)
+     - Trimmed, -40 C (mV)
+     - Trimmed, 27 C (mV)
+     - Trimmed, 85 C (mV)
+   * - 1
+     - -4.229
+     - -4.285
+     - +6
+     - 0.000
+     - 0.036
+     - 0.126
+     - 0.075
+   * - 2
+     - 4.607
+     - 4.614
+     - -6
+     - 0.330
+     - 0.143
+     - 0.288
+     - 0.291
+   * - 3
+     - -1.678
+     - -1.648
+     - +2
+     - -0.220
+     - 0.104
+     - 0.228
+     - 0.342
+   * - 4
+     - 1.403
+     - 1.428
+     - -2
+     - 0.000
+     - 0.069
+     - 0.039
+     - 0.161
+   * - 5
+     - 3.143
+     - 3.186
+     - -4
+     - 0.220
+     - 0.120
+     - 0.242
+     - 0.246
+   * - 6
+     - -2.022
+     - -2.087
+     - +2
+     - -0.659
+     - 0.435
+     - 0.555
+     - 0.581
+   * - 7
+     - -2.770
+     - -2.747
+     - +3
+     - -0.549
+     - 0.552
+     - 0.611
+     - 0.606
+   * - 8
+     - 7.654
+     - 7.690
+     - -10
+     - 0.549
+     - 0.453
+     - 0.473
+     - 0.450
+
+The trimmed offset is at most 0.611 mV against the 1.5 mV row. The
+untrimmed offset ranges from -4.263 mV to 7.655 mV over the 24 points.
+The 0.5 mV stretch row is missed at five points, by samples 6 and 7. Both
+samples keep a residual of about 0.6 mV on the side of their untrimmed
+offset, because the next bit would overshoot by about one count. In sample
+7 code +4 leaves +0.108 mV by the linear sum of its weights, which the
+model counts as +1, so TRIM[2] is dropped and code +3 leaves -0.613 mV.
+The search rule of the former stand-in, which rounded to counts of 2/16384
+of full scale, reads that overshoot as zero and chooses code +4, and it
+chooses the codes above for the seven other samples
+(``tests/cases/trim_search/counter_probe.tcl`` on the measured figures
+with a window of 16384). The finer count therefore changes no trimmed
+offset but sample 7's, where it follows the procedure and costs the
+stretch row. Only a last comparison of the kept code with the next code,
+which the procedure does not make, could bring every residual within about
+half a step.
+
+The 24 model searches took 82.2 s of CPU in that run, against 3241 s for
+the whole bench (2.5 %), 3.25 s to 4.19 s a point. The run shared the
+machine with other simulations, which raised the transistor part to about
+twice the 1465 s of the CI time table.
+
+7.8 Model CPU in the trim search
+--------------------------------
+
+The first model runs of 32768 bits took 1.26 s to 1.30 s of CPU each with
+the machine loaded, which would have made about 7.7 s a search. Each bit
+called the clip and charge-error functions and drew all three noise terms,
+even where a term was off. The model now clips inline and skips every term
+that is off. On one parameter file with the input noise on, the inline clip
+and the skipped charge-error table alone took two pairs of runs from 0.92 s
+and 0.80 s to 0.75 s and 0.64 s. A draw is skipped only while its term is
+off, so a parameter file with every term on gave the same bits before and
+after the change. A search of six runs, with the model's compilation, took
+3.25 s to 4.19 s in the run of 7.7.

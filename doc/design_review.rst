@@ -101,8 +101,8 @@ and a clean-clone run of CI. The table gives each finding in the same form.
    * - C4
      - The trim search counted in steps of 1/N of full scale, twice as finely as a bitstream of N bits can.
      - Moderate
-     - The stand-in search rounds to 2/N, and the window must be even. The production procedure on the model waits for the model.
-     - The trim procedure's tests (small_offset reads a 0.08 mV offset as zero counts at 2/N, where 1/N would give one).
+     - The production search runs on the loop model, given the offset and weights measured on transistors at 27 C, and counts the ones of 32768 bits at each code. A count is 2/32768 of full scale, 0.110 mV at 1.8 V, or 1/6.5 of the 0.72 mV trim step (design note 7.7).
+     - ``signoff sim signoff/onasigma.toml trim_search --corner tt``: trimmed offset at most 0.611 mV over the 24 points (limit 1.5 mV), the 0.5 mV stretch row missed at five points of samples 6 and 7. The trim procedure's tests check the count scale on bit files of known mean (three ones over half of 32768 bits read 0.32959 mV at 1800 mV full scale) and the search against a synthetic counter.
    * - C5
      - CI cost about 7 CPU-hours, and trim_sweep at ss_cold ran past its 60-minute limit.
      - Serious
@@ -129,8 +129,9 @@ schematic. R3 and C3 fix what they were raised for, but the error against the
 ideal charge now shows a gain shortfall of OTA1 at the loop's peaks, and the
 settling row is missed at every corner and stands in signoff/pending. The
 ss_cold dip of R5 stays below the plan's -0.1 V, which no row holds. The
-agreement run of R1 and the production procedure of C4 wait for the loop
-model. The per-cycle CPU targets of R7 and C5 are missed (about 1.5 s a
+agreement run of R1 waits for its bench. The production search of C4 runs
+on the loop model and meets the offset row, and the stretch row that it
+misses is printed only. The per-cycle CPU targets of R7 and C5 are missed (about 1.5 s a
 cycle for a whole-circuit conversion and 0.8 s to 2.1 s for the first
 integrator) and stand in signoff/pending as the project's own rows, while the
 binding budget of 2.5 CPU-hours is met.

@@ -77,14 +77,18 @@ reads 0.847 %, 1.009 % and 0.756 % at tt, ss_cold and ff_hot (limit
 0.1 %). The modulator rows above still run on the schematic.
 
 The offset rows run at the typical process over eight mismatch samples at
--40 C, 27 C and 85 C, with the code chosen at 27 C by the production search.
-The untrimmed offset ranged from -4.26 mV to
-7.65 mV, and the trimmed offset was at most
-0.581 mV (limit 1.5 mV). The 0.5 mV stretch row is
-missed at two of the 24 points, both of sample 6 (0.555 mV at 27 C and 0.581 mV at 85 C). Until the loop model exists, the search runs the
-production procedure on the offset and DAC steps just measured on
-transistors, and it rounds to the count step of 2/N of full scale that a
-bitstream of N bits has.
+-40 C, 27 C and 85 C. At 27 C each sample's offset and trim-DAC steps are
+measured on transistors, and the production search then runs on the loop
+model with those figures. It counts the ones of 32768 bits at each code it
+tries, a count of 0.110 mV (1/6.5 of a trim step), and sets the sign first
+and then the magnitude bits from the top (design note 7.7). The chosen code
+is measured on transistors at the row's temperature. In `signoff sim
+signoff/onasigma.toml trim_search --corner tt` the untrimmed offset ranged
+from -4.26 mV to 7.65 mV, and the trimmed offset was at most 0.611 mV
+(limit 1.5 mV). The 0.5 mV stretch row is missed at five of the 24 points,
+by samples 6 and 7 (at most 0.611 mV at 27 C), because the search keeps the
+largest code that does not overshoot and leaves up to one trim step on the
+side of the untrimmed offset.
 
 The project's own rows come from bit_timing and wake. The DAC lines change
 at least 0.36 ns, 0.47 ns and 0.30 ns after the delayed phase 2 falls at tt,
