@@ -99,6 +99,7 @@ let chosen_up4  = chosen_on4 + 1n
 let chosen_up5  = chosen_on5 + 1n
 set failures = 0
 
+* begin of the 27 C measurement
 * ---------------------------------------------------------------- code 0 at 27 C
 option temp=27
 tran 2n $&stop_code0
@@ -162,6 +163,7 @@ let trim_word = -1
 let trim_word = $chosen
 let failures  = $failures + ((trim_word lt 0) | (trim_word gt 63))
 
+* end of the 27 C measurement
 * ---------------------------------------------------------------- code 0 and the chosen code at the row's temperature
 * Segment 0 holds code 0 and segment 1 the chosen code.
 let word    = (trim_word lt 0) ? 0 : trim_word
