@@ -1104,6 +1104,25 @@ cycle-to-cycle movement of the common modes.
      - 6.88
      - 0.120
 
+2.10 Shared 27 C measurement of the trim search
+-----------------------------------------------
+
+Each of the three points of a mismatch sample (-40 C, 27 C and 85 C) used
+to measure the offset and weights at 27 C and run the search again, 38 of
+its 59 cycles. The first point of a sample to finish them now leaves its
+27 C figures and search result in build/trim_cache, under a key of the
+header without its title and temperature, the netlist, the deck template
+and the search scripts and model. A later point of the same sample runs
+only its 21 cycles at its own temperature. Points that start together
+both measure. With the OTA1 of attempt 6 (note 1.9), ``signoff sim
+signoff/onasigma.toml trim_search --corner tt --samples 2 --at
+temp=-40,27`` ran once with an empty cache (three points measured, one
+shared) and once with the cache full (all four shared). Every trimmed and
+untrimmed offset agreed to the four decimals printed (0.6958 mV and
+0.0877 mV at -40 C, 0.6016 mV and 0.1264 mV at 27 C), and a shared point
+cost 40 s to 55 s of CPU against 134 s to 192 s for a measuring one on the
+loaded machine. Each point prints shared_27c.
+
 3 Crossing corners
 ==================
 
