@@ -246,6 +246,11 @@ proc charge_table {figures a1 pole1 gain1} {
 #  Main
 # ------------------------------------------------------------------------------
 
+# Another bench may source this file for the procedures above alone
+if {[file normalize $::argv0] ne [file normalize [info script]]} {
+    return
+}
+
 command_line::main {
     set cpu [dict create]
     set vdd  [command_line::positive_real [bench::environment SIGNOFF_VDD] SIGNOFF_VDD]

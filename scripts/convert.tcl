@@ -7,7 +7,7 @@ package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] command_line.tcl]
 
-set usage "convert.tcl -mode sine|dc DATAFILE ?DATAFILE ...?"
+set usage "convert.tcl -mode sine|dc DATAFILE ?DATAFILE ...?\n       convert.tcl -mode bits -out BITFILE DATAFILE"
 
 set columns        {time v(clk) v(dout) v(dvalid) v(vrefp) v(srcp) v(srcn)}
 set decimation     32
@@ -132,9 +132,9 @@ proc clock_edges {table} {
 #  Cycles
 # ------------------------------------------------------------------------------
 
-# Returns the paired sequences {bits inputs} of the valid cycles: the bit of
-# cycle k + 1 against the input sampled at the falling edge of cycle k.
-proc paired_cycles {table path} {
+# Returns the bits of every valid cycle, from the first with DVALID high,
+# and the input sampled at the falling edge of each
+proc valid_cycles {table path} {
     global period_spread
     lassign [clock_edges $table] rising falling
     set edge_count [llength $rising]
@@ -200,6 +200,13 @@ proc paired_cycles {table path} {
     if {$first_valid < 0} {
         command_line::fail "$path: DVALID is never high"
     }
+    return [list $bits $inputs]
+}
+
+# Returns the paired sequences {bits inputs} of the valid cycles: the bit of
+# cycle k + 1 against the input sampled at the falling edge of cycle k.
+proc paired_cycles {table path} {
+    lassign [valid_cycles $table $path] bits inputs
     return [list [lrange $bits 1 end] [lrange $inputs 0 end-1]]
 }
 
@@ -331,28 +338,49 @@ proc dc_figures {records} {
         dc_cycles              %d   [expr {min([lindex $low 3], [lindex $high 3])}]]
 }
 
+# Every bit from DVALID on, written as 0 and 1, 64 a line. The first bit
+# is kept, because a run from reset is compared bit for bit.
+proc bits_figures {path out} {
+    lassign [valid_cycles [read_table $path] $path] bits inputs
+    set channel [open $out w]
+    puts $channel "# DOUT from DVALID, $path"
+    for {set first 0} {$first < [llength $bits]} {incr first 64} {
+        puts $channel [string map {-1 0} [join [lrange $bits $first [expr {$first + 63}]] ""]]
+    }
+    close $channel
+    return [list \
+        bits     %d   [llength $bits] \
+        mean     %.6f [mean $bits 0 [llength $bits]] \
+        dc_level %.5f [mean $inputs 0 [llength $inputs]]]
+}
+
 # ------------------------------------------------------------------------------
 #  Main
 # ------------------------------------------------------------------------------
 
 command_line::main {
-    lassign [command_line::parse $argv {-mode {}} $usage] options positional
+    lassign [command_line::parse $argv {-mode {} -out none} $usage] options positional
     set mode [dict get $options -mode]
-    if {$mode ni {sine dc}} {
-        command_line::fail "-mode must be sine or dc, not '$mode'\nusage: $usage"
+    if {$mode ni {sine dc bits}} {
+        command_line::fail "-mode must be sine, dc or bits, not '$mode'\nusage: $usage"
     }
     if {[llength $positional] < 1} {
         command_line::fail "expected a data file\nusage: $usage"
     }
-
-    if {[llength [lsort -unique $positional]] != [llength $positional]} {
-        command_line::fail "a data file is given twice\nusage: $usage"
+    if {$mode eq "bits"} {
+        if {[llength $positional] != 1 || [dict get $options -out] eq "none"} {
+            command_line::fail "-mode bits takes -out BITFILE and one data file\nusage: $usage"
+        }
+        command_line::print_figures [bits_figures [lindex $positional 0] [dict get $options -out]]
+    } else {
+        if {[llength [lsort -unique $positional]] != [llength $positional]} {
+            command_line::fail "a data file is given twice\nusage: $usage"
+        }
+        set records {}
+        foreach path $positional {
+            lassign [paired_cycles [read_table $path] $path] bits inputs
+            lappend records [list $bits $inputs $path]
+        }
+        command_line::print_figures [${mode}_figures $records]
     }
-
-    set records {}
-    foreach path $positional {
-        lassign [paired_cycles [read_table $path] $path] bits inputs
-        lappend records [list $bits $inputs $path]
-    }
-    command_line::print_figures [${mode}_figures $records]
 }
