@@ -142,8 +142,8 @@ command_line::main {
 
     # OTA loops
     # The charge-error table (int1_settle) and the comparator offset are left
-    # out, because neither moves the model's mean at half scale by a count
-    # while they cost most of the block benches' CPU.
+    # out, because together they move the model's mean at half scale by far
+    # less than the limit, and int1_settle alone costs more than the rest.
     set ota1 [run_deck ota1_loop [loop_deck ota1_loop 1]]
     bench::require $ota1 {dc_gain_db ugf_hz swing_v output_noise_v} ota1_loop
     set ota2 [run_deck ota2_loop [loop_deck ota2_loop 0]]

@@ -188,6 +188,15 @@ budget of 2.5. The longest single ngspice session is the low-level run of
 convert_dc at ss_cold, 584 s or 9.7 minutes from its deck to its record
 (file times in its run folder), against 15.
 
+The agreement bench came after that run, and the table does not hold it.
+Its transistor run is the conversion deck over 278 cycles. Run once a
+corner on a shared machine (``signoff sim signoff/onasigma.toml agreement
+--corner X``, design note 7.7), the bench took 961 s, 994 s and 895 s
+of CPU at tt, ss_cold and ff_hot, 3.1 s to 3.5 s a cycle in its transistor
+run. At the 1.47 s to 1.66 s a cycle of the conversion benches above, its
+transistor run would take about 410 s to 460 s a corner, and the bench,
+with its OTA loop decks, about 1350 s over its three corners.
+
 3 Clean-clone run
 =================
 

@@ -2142,3 +2142,142 @@ The comparator offset deck first drove the clock generator through the two
 clock-gate cells of the sequencer and ramped over 20 decisions, which cost
 43 s at tt. It now drives the clock generator from the bench clock driver
 and ramps over 10 decisions, 15 s.
+
+7.7 Agreement with the transistors
+----------------------------------
+
+The agreement bench (benches/agreement.tcl) runs the whole circuit and the
+loop model from the same reset with a DC input of +0.5 of full scale and
+compares the means of their first 256 bits from DVALID. The transistor run
+is the deck of the conversion benches, benches/convert_run.sp, so the
+sequencer's flip-flops and logic run event-driven in Icarus through
+d_cosim, and its clock gates and output cells stay kit transistors. EN
+rises at 0.3 us, the sources stand at 0.75 VDD and 0.25 VDD behind 1 kOhm
+per side, and the run ends after 23 + 255 cycles. ``scripts/convert.tcl
+-mode bits`` reads DOUT at the falling edge of CLK in every cycle with
+DVALID high, from the first one on. Bits count as +1 and -1, as in every
+bitstream figure, so a mean of 1 is full scale and mean_error_pct is 100
+times the difference of the two means.
+
+The model holds v1 and v2 at zero for reset_cycles and decides its first
+bit from that state, because the transistors' first bit after DVALID is
+decided while the reset still shorts both OTA outputs. Its parameters are
+the capacitor ratios of the netlists and the OTA loops of the corner
+(ota1_loop with its swing and .noise, ota2_loop with its swing), which the
+bench runs through the corner's header and cells and turns into model
+parameters exactly as the sndr bench does.
+
+The charge-error table of int1_settle and the comparator offset are left
+out. int1_settle took 35.6 s of CPU at tt and 106.9 s at ss_cold in the
+sndr runs of note 7.2, and both terms together move the model's mean at
+half scale by 0.134 % of full scale at most, against the limit of 1 %.
+The parameter files of that comparison came from the block decks of
+``signoff sim signoff/onasigma.toml sndr --corner X``, turned into model
+parameters by the sndr bench's own procedures. Those sndr runs stopped at
+the charge table, because the step list of int1_settle now sits in
+benches/int1_settle_body.spice, so the steps were read from that file.
+Each file, with input_dc 0.5, 256 bits and no tone, was run by
+``model::run`` with seeds 1 to 64. The table gives the means over the
+seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model mean of 256 bits at +0.5, 64 seeds
+     - tt
+     - ss_cold
+     - ff_hot
+   * - All terms of the sndr bench
+     - 0.500000
+     - 0.499634
+     - 0.500000
+   * - Without the charge table and the comparator offset
+     - 0.499512
+     - 0.498291
+     - 0.499512
+   * - Difference (% of full scale)
+     - 0.049
+     - 0.134
+     - 0.049
+
+The steps at half scale are -0.5 and +1.5, where the charge table holds
+at most 9 ppm of full scale at tt and ss_cold and 31 ppm at ff_hot. A single draw of the noise
+near a comparator tie moves one seed's mean by one count (2/256, 0.78 %),
+as the lowest seed means show. The bench therefore runs the model with
+seeds 1 to 16 and compares the transistors' mean with the mean over the
+seeds, which is the model's expected mean, because the transistor run has
+no noise. It prints the lowest and highest seed mean, the largest error of
+a single seed and the noiseless model's mean beside it.
+
+At the reset state the model's adder input is exactly zero, a tie that its
+comparison resolves to +1, while the transistors decided -1 there at tt.
+With that first bit given the transistors' sign (a comparator offset of
+1e-9 of full scale, used for this check only), the noiseless model gives
+the transistors' bits up to first_difference_cycle. At ff_hot the
+transistors move between the cycles 11111100 and 10110111 of eight bits,
+both of mean 0.5, while the model keeps to the second, because the loop at
+exactly +0.5 meets a tie every few cycles.
+
+The table gives the bench at each corner, run with ``signoff sim
+signoff/onasigma.toml agreement --corner X --out build/agree_runs/X``.
+The limit is 1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - mean_error_pct (%)
+     - 0.0977
+     - 0.2441
+     - 0.0000
+   * - Transistor mean
+     - 0.500000
+     - 0.500000
+     - 0.500000
+   * - Model mean over 16 seeds
+     - 0.499023
+     - 0.497559
+     - 0.500000
+   * - Lowest and highest seed mean
+     - 0.492188, 0.500000
+     - 0.492188, 0.500000
+     - 0.500000, 0.500000
+   * - Largest error of one seed (%)
+     - 0.7812
+     - 0.7812
+     - 0.0000
+   * - Noiseless model mean
+     - 0.500000
+     - 0.500000
+     - 0.500000
+   * - first_difference_cycle
+     - 199
+     - 8
+     - 3
+   * - OTA1, OTA2 DC gain (dB)
+     - 66.47, 66.35
+     - 67.42, 67.38
+     - 65.61, 65.47
+   * - v1_limit, v2_limit (of full scale)
+     - 0.757, 0.755
+     - 0.799, 0.799
+     - 0.725, 0.723
+   * - CPU of the transistor run (s, per cycle)
+     - 919.3, 3.31
+     - 982.5, 3.53
+     - 870.3, 3.13
+   * - CPU of the bench (s)
+     - 960.8
+     - 994.4
+     - 894.8
+
+These runs shared the machine with other simulations. At tt the OTA loop
+decks took 29.8 s and 11.4 s of CPU, against 16.1 s and 6.9 s in note 7.2,
+and the transistor runs took 3.1 s to 3.5 s a cycle, against 1.47 s to
+1.66 s for the same deck in the conversion benches of the CI time table.
+At the table's rate the transistor run would cost 410 s to 460 s a corner. The bench is listed in
+scripts/bench_times.sh, and its cost in CI is known only once ``make
+times`` runs it.

@@ -26,7 +26,7 @@ corner of its rows.
      - The integrator reset shorted Ci, which left the OTA1 input at VCMO at ss_cold, where the PMOS pair is cut off, and gave wrong bits for about 13 cycles after DVALID.
      - Serious
      - Differential reset: the summing nodes go to VCMI and the two outputs of each OTA are shorted, so Ci holds VCMO - VCMI. The CMFB capacitors are preset during the reset.
-     - wake prints both OTA input common modes at DVALID: 0.595 V and 0.588 V at tt, 0.564 V and 0.563 V at ss_cold, 0.638 V and 0.625 V at ff_hot. The agreement bench waits for the model.
+     - wake prints both OTA input common modes at DVALID: 0.595 V and 0.588 V at tt, 0.564 V and 0.563 V at ss_cold, 0.638 V and 0.625 V at ff_hot. The agreement bench runs the whole circuit from EN through the reset and compares the mean of 256 bits from DVALID at +0.5 of full scale with the loop model from the same reset, in runs of its own apart from ``make times`` (design note 7.7): 0.098 %, 0.244 % and 0.000 % at tt, ss_cold and ff_hot against 1 %, and with its first bit matched the noiseless model gives the transistors' bits for the first 199, 8 and 3 cycles.
    * - R2
      - A single trim coupling capacitor steered by the sign bit carried the 45 mV between the summing nodes and VCMI to one side, so the step across zero broke the step and monotonic rows.
      - Serious
@@ -129,8 +129,9 @@ schematic. R3 and C3 fix what they were raised for, but the error against the
 ideal charge now shows a gain shortfall of OTA1 at the loop's peaks, and the
 settling row is missed at every corner and stands in signoff/pending. The
 ss_cold dip of R5 stays below the plan's -0.1 V, which no row holds. The
-agreement run of R1 and the production procedure of C4 wait for the loop
-model. The per-cycle CPU targets of R7 and C5 are missed (about 1.5 s a
+agreement run of R1 meets its row at every corner, and the production
+procedure of C4 waits for the loop model. The per-cycle CPU targets of R7 and C5 are missed (about 1.5 s a
 cycle for a whole-circuit conversion and 0.8 s to 2.1 s for the first
-integrator) and stand in signoff/pending as the project's own rows, while the
-binding budget of 2.5 CPU-hours is met.
+integrator) and stand in signoff/pending as the project's own rows. The
+binding budget of 2.5 CPU-hours was met by ``make times`` before the
+agreement bench was added, and that bench is not yet timed there.

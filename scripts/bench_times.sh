@@ -19,6 +19,9 @@ convert_sine tt
 convert_dc   tt
 convert_dc   ss_cold
 convert_dc   ff_hot
+agreement    tt
+agreement    ss_cold
+agreement    ff_hot
 wake         tt
 wake         ss_cold
 wake         ff_hot

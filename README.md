@@ -57,6 +57,7 @@ that depend on the loop model, stand in signoff/pending.
 | Power-down current | at most 0.2 uA | 0.058 uA | | 3.06 uA (printed only) |
 | Converting a sine, rms error | at most 1 % | 0.028 % | | |
 | Converting DC, worst error | at most 1 % | 0.073 % | 0.012 % | 0.165 % |
+| Model against transistors, bit mean at half scale | at most 1 % | 0.098 % | 0.244 % | 0.000 % |
 | SNDR at -6 dBFS, 3076 Hz (model) | at least 80 dB | 62.3 dB (missed) | 69.9 dB (missed) | 56.5 dB (missed) |
 | Dynamic range (model) | at least 90 dB | 73.7 dB (printed only) | 74.7 dB (printed only) | 73.8 dB (printed only) |
 
@@ -68,6 +69,15 @@ parameters. The model misses 80 dB at every corner because of the charge
 error of the first integrator at the loop's peaks (design note 7.3), the
 same OTA1 shortfall as the first-integrator row. Without that term the
 model gives 86.4 dB, 87.9 dB and 88.1 dB. The ideal loop gives 88.8 dB.
+
+The agreement row comes from `signoff sim signoff/onasigma.toml agreement
+--corner X --out build/agree_runs/X`, run once at each corner apart from
+`make times`. That bench runs the whole circuit from EN with a DC input of
++0.5 of full scale (the conversion benches' deck, with the event-driven
+sequencer) and the loop model from the same reset, with the OTA loops of
+the corner. It compares the mean of the first 256 bits from DVALID with the
+model's mean over 16 noise seeds (design note 7.7). The transistor means
+are 0.5 at every corner.
 
 The first integrator is drawn in Magic (design note 5), and
 signoff/int1.toml judges it alone. Its DRC is clean in Magic and in the
@@ -162,7 +172,7 @@ The table lists where each part of the design is kept.
 | rtl/ | the wake-up sequencer and its testbench in SystemVerilog |
 | flow/ | the stock-flow settings, constraints and timing script of the sequencer |
 | model/ | the real-number SystemVerilog model of the loop, run in Icarus by scripts/model.tcl |
-| benches/ | ngspice testbenches, the drivers of the trim search, the conversion runs and the sndr bench, and the sequencer's testbench and flow runs |
+| benches/ | ngspice testbenches, the drivers of the trim search, the conversion runs, the sndr bench and the agreement bench, and the sequencer's testbench and flow runs |
 | scripts/ | bitstream, conversion, SNDR, model and trim-search scripts, the model records, the gate-level netlist writer, the study deck writer and the bench timer |
 | studies/ | configurations of the studies outside CI |
 | layout/ | the Magic script that draws the first integrator |
