@@ -15,8 +15,9 @@ source [file join $bench_folder sndr.tcl]
 set cycles   256
 set input_dc 0.5
 
-# convert_run.sp keeps @RECORD@ + 1 cycles from DVALID
-set record [expr {$cycles - 1}]
+# convert_run.sp keeps @RECORD@ + 1 cycles from DVALID. The run is
+# convert_dc's high-input run, which is longer than the bench needs.
+set shared_record 321
 
 # Half scale on the differential input, the high level of convert_dc
 set source_p {{0.5*vdd + 0.25*vdd}}
@@ -33,47 +34,37 @@ for {set seed 1} {$seed <= 16} {incr seed} {
 #  Transistors
 # ------------------------------------------------------------------------------
 
-# The conversion deck with the integrator outputs written beside the bits,
-# for a look at the waveforms
+# The high-input run of convert_dc, deck for deck and in a folder laid out
+# alike, so that the two benches share one simulation at a corner
 proc transistor_deck {folder} {
-    global bench_folder root record source_p source_n
-    set text [bench::read_file [file join $bench_folder convert_run.sp]]
-    set save "save v(clk) v(dout) v(dvalid) v(vrefp) v(srcp) v(srcn)"
-    set write "wrdata @DATA@ v(clk) v(dout) v(dvalid) v(vrefp) v(srcp) v(srcn)"
-    foreach line [list $save $write] {
-        if {[string first $line $text] < 0} {
-            command_line::fail "benches/convert_run.sp no longer holds '$line'"
-        }
-    }
-    set states "v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)"
-    set text [string map [list $save "$save $states" \
-        $write "$write\nwrdata [file join $folder states.dat] v(clk) v(dvalid) $states"] $text]
+    global bench_folder root shared_record source_p source_n
 
     # The event-driven sequencer names its compiled logic from the root
     set sequencer [file join $folder sequencer_cosim.spice]
     bench::write_file $sequencer [string map [list {$ROOT} $root] \
         [bench::read_file [file join $root build rtl sequencer_cosim.spice]]]
 
-    bench::fill $text [list \
+    bench::fill [bench::read_file [file join $bench_folder convert_run.sp]] [list \
         @HEADER@ [bench::environment SIGNOFF_HEADER] @NETLIST@ [bench::environment SIGNOFF_NETLIST] \
-        @ROOT@ $root @SEQUENCER@ $sequencer @RECORD@ $record \
-        @SOURCE_P@ $source_p @SOURCE_N@ $source_n @DATA@ [file join $folder transistor.dat]]
+        @ROOT@ $root @SEQUENCER@ $sequencer @RECORD@ $shared_record \
+        @SOURCE_P@ $source_p @SOURCE_N@ $source_n @DATA@ [file join $folder convert_high.dat]]
 }
 
-# Runs the whole circuit and returns the path of its bit file, cut to the
-# bench's cycles
+# Runs the whole circuit, or takes convert_dc's run of it, and returns the
+# path of its bit file, cut to the bench's cycles
 proc transistor_bits {folder} {
-    global cycles input_dc
-    file mkdir $folder
-    bench::write_file [file join $folder agreement.sp] [transistor_deck $folder]
+    global cycles input_dc root
+    bench::write_file [file join $folder convert_high.sp] [transistor_deck $folder]
     set cpu_before [bench::children_cpu]
-    bench::ngspice $folder agreement.sp
+    lassign [bench::shared_ngspice $root $folder convert_high.sp \
+        [list [file join $folder convert_high.dat]]] - shared
+    set ::shared_run $shared
     dict set ::cpu transistors [expr {[bench::children_cpu] - $cpu_before}]
 
     set all_bits [file join $folder transistor_all.bits]
     set script [file join $::root scripts convert.tcl]
     if {[catch {exec [info nameofexecutable] $script -mode bits -out $all_bits \
-            [file join $folder transistor.dat]} output]} {
+            [file join $folder convert_high.dat]} output]} {
         command_line::fail "convert.tcl failed: $output"
     }
     set figures [bench::figures $output]
@@ -163,7 +154,7 @@ command_line::main {
         input_dc $input_dc bits $cycles]
 
     # Transistors
-    set transistor [bitstream::read [transistor_bits [file join $folder transistors]]]
+    set transistor [bitstream::read [transistor_bits $folder]]
     set transistor_mean [mean_of $transistor]
 
     # Model over the seeds, and once without noise
@@ -215,7 +206,8 @@ command_line::main {
         lappend printed ${name}_cpu_s %.1f $seconds
     }
     lappend printed \
-        transistor_cpu_per_cycle_s %.3f [expr {[dict get $cpu transistors] / (23.0 + $record)}] \
+        transistor_cpu_per_cycle_s %.3f [expr {[dict get $cpu transistors] / (23.0 + $shared_record)}] \
+        shared_run               %d   $::shared_run \
         cpu_s %.1f [tcl::mathop::+ {*}[dict values $cpu]]
     puts $noise_note
     command_line::print_figures $printed

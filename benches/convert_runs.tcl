@@ -6,7 +6,9 @@
 # A conversion record of about 660 cycles costs over 15 minutes in one run,
 # so each record is split in two runs that start from power-down: the two DC
 # levels, or the two halves of the sine period. Each run is one ngspice
-# session, and scripts/convert.tcl judges both records together.
+# session, and scripts/convert.tcl judges both records together. The
+# agreement bench runs the high DC level with the same deck, and whichever
+# bench finishes it first leaves it for the other (bench::shared_ngspice).
 
 package require Tcl 8.6
 
@@ -60,6 +62,7 @@ command_line::main {
     set template [bench::read_file [file join $bench_folder convert_run.sp]]
     set cpu_before [bench::children_cpu]
     set records {}
+    set shared_runs 0
     dict for {name pair} [dict get $sources $mode] {
         lassign $pair source_p source_n
         set deck convert_$name.sp
@@ -68,7 +71,8 @@ command_line::main {
         bench::write_file [file join $folder $deck] [bench::fill $template [list \
             @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @SEQUENCER@ $sequencer \
             @RECORD@ $record @SOURCE_P@ $source_p @SOURCE_N@ $source_n @DATA@ $data]]
-        bench::ngspice $folder $deck
+        lassign [bench::shared_ngspice $root $folder $deck [list $data]] - shared
+        incr shared_runs $shared
         lappend records $data
     }
     set cpu [expr {[bench::children_cpu] - $cpu_before}]
@@ -88,6 +92,7 @@ command_line::main {
     puts $output
     set cycles [expr {[llength $records] * (23 + $record)}]
     command_line::print_figures [list \
+        shared_runs     %d   $shared_runs \
         cpu_s           %.1f $cpu \
         cpu_per_cycle_s %.3f [expr {$cpu / $cycles}]]
 }

@@ -101,3 +101,83 @@ proc ::bench::ngspice {folder deck} {
     }
     return $text
 }
+
+# ------------------------------------------------------------------------------
+#  Runs shared between benches
+# ------------------------------------------------------------------------------
+
+# Files that a deck reads, by its .include and .lib lines, followed into the
+# project's own files. Kit files are named but not read, because they never
+# change under a run.
+proc ::bench::deck_sources {path {seen {}}} {
+    if {[dict exists $seen $path]} {
+        return $seen
+    }
+    dict set seen $path 1
+    if {[info exists ::env(PDK_ROOT)] && [string first $::env(PDK_ROOT) $path] == 0} {
+        return $seen
+    }
+    foreach line [split [read_file $path] \n] {
+        if {[regexp -nocase {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $line -> target]} {
+            if {[file pathtype $target] eq "relative"} {
+                set target [file join [file dirname $path] $target]
+            }
+            set seen [deck_sources [file normalize $target] $seen]
+        }
+    }
+    return $seen
+}
+
+# Runs a deck, or takes its log and output files from an earlier run of the
+# same deck by another bench. The key holds the deck with its folder taken
+# out, every project file that it reads without its comment lines (the
+# netlist's title names its bench) and the compiled sequencer logic,
+# so that any change of the circuit or the run gives a new key. The first
+# bench to finish keeps its files under build/run_cache by the rename of a
+# whole folder, and benches that start together each simulate.
+proc ::bench::shared_ngspice {root folder deck outputs} {
+    set text [string map [list $folder @FOLDER@] [read_file [file join $folder $deck]]]
+    set digests {}
+    set deck_path [file normalize [file join $folder $deck]]
+    foreach path [lsort [dict keys [deck_sources $deck_path]]] {
+        if {$path eq $deck_path} {
+            continue
+        } elseif {[info exists ::env(PDK_ROOT)] && [string first $::env(PDK_ROOT) $path] == 0} {
+            lappend digests $path
+        } elseif {![file exists $path]} {
+            command_line::fail "$deck reads $path, which does not exist"
+        } else {
+            lappend digests [lindex [exec grep -v {^\*} $path | sha256sum] 0]
+        }
+    }
+    foreach path [lsort [glob -nocomplain [file join $root build rtl *]]] {
+        if {[file isfile $path]} {
+            lappend digests [lindex [exec sha256sum $path] 0]
+        }
+    }
+    set channel [file tempfile key_path]
+    puts -nonewline $channel "$text\n[join $digests \n]"
+    close $channel
+    set key [lindex [exec sha256sum $key_path] 0]
+    file delete $key_path
+    set cache [file join $root build run_cache $key]
+    set log [file rootname $deck].log
+
+    if {[file isdirectory $cache]} {
+        foreach path [concat [list [file join $folder $log]] $outputs] {
+            file copy -force [file join $cache [file tail $path]] $path
+        }
+        return [list [read_file [file join $folder $log]] 1]
+    }
+
+    set result [ngspice $folder $deck]
+    set staging $cache.[pid]
+    file mkdir $staging
+    foreach path [concat [list [file join $folder $log]] $outputs] {
+        file copy -force $path [file join $staging [file tail $path]]
+    }
+    if {[catch {file rename $staging $cache}]} {
+        file delete -force $staging
+    }
+    return [list $result 0]
+}
