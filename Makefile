@@ -160,25 +160,33 @@ layout: schematic
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null
 	@test -s build/layout/int1.gds
 
-# The schematic of int1 for LVS and for its schematic run: both levels of
-# spice/int1.spice without the estimated wire loads, which the drawn core
-# replaces, and the leaf cells that it uses. int1_bench.spice holds the other
-# cells of the settling bench of signoff/int1.toml, whose only listed cell is
-# int1.
+# The schematic of int1 for LVS and for its schematic runs: both levels of
+# spice/int1.spice and the leaf cells that it uses. int1_bench.spice holds the
+# other cells of the settling bench of signoff/int1.toml, whose only listed
+# cell is int1. ota1_tail.spice is the tail source of OTA1 alone, which wake
+# copies to read the tail current, because the extracted core has no device
+# names.
 INT1_LEAVES := tgate_large tgate_small tgate_reference_large trimdac ota1
 BENCH_LEAVES := clkgen bias srlatch tgate_small
 SUBCKT_OF_NETLIST := sed -n -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.subckt/,/^\.ends/p'
 
-schematic: build/schematic/int1.spice build/schematic/int1_bench.spice
+schematic: build/schematic/int1.spice build/schematic/int1_bench.spice build/schematic/ota1_tail.spice
 
 build/schematic/int1.spice: spice/int1.spice $(INT1_LEAVES:%=build/cells/%.spice)
 	@mkdir -p build/schematic
-	sed -e '/^Cw/d' -e '/estimated wire loads/d' $< > $@
+	cp $< $@
 	for cell in $(INT1_LEAVES); do $(SUBCKT_OF_NETLIST) build/cells/$$cell.spice; done >> $@
 
 build/schematic/int1_bench.spice: $(BENCH_LEAVES:%=build/cells/%.spice)
 	@mkdir -p build/schematic
 	for cell in $(BENCH_LEAVES); do $(SUBCKT_OF_NETLIST) build/cells/$$cell.spice; done > $@
+
+build/schematic/ota1_tail.spice: build/cells/ota1.spice
+	@mkdir -p build/schematic
+	{ echo '.subckt ota1_tail TAIL VBP VDDA'; \
+	  sed -n -e '/^XM1 TAIL VBP VDDA VDDA /{p;:more' -e 'n;/^+/{p;b more' -e '};q' -e '}' $<; \
+	  echo '.ends ota1_tail'; } > $@
+	@grep -q '^XM1 TAIL VBP VDDA VDDA ' $@
 
 clean:
 	rm -rf build/cells build/rtl build/signoff build/layout build/schematic build/flow

@@ -1,9 +1,10 @@
 * convert_run  one run of a whole-modulator conversion
 * ----------------------------------------------------------------------------
-* Schematic. convert_runs.tcl copies this deck into the run folder and fills
-* in every field between at signs. The sequencer's flip-flops and their logic
-* run event-driven in Icarus (d_cosim), and its clock gates and output cells
-* stay kit transistors.
+* convert_runs.tcl copies this deck into the run folder and fills in every
+* field between at signs. int1 comes from @NETLIST@, extracted from its layout
+* unless signoff runs the schematic. The sequencer's flip-flops and their
+* logic run event-driven in Icarus (d_cosim), and its clock gates and output
+* cells stay kit transistors.
 
 .include @HEADER@
 .include @NETLIST@

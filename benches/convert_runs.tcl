@@ -50,6 +50,7 @@ command_line::main {
     set folder  [bench::environment SIGNOFF_DIR]
     set header  [bench::environment SIGNOFF_HEADER]
     set netlist [bench::environment SIGNOFF_NETLIST]
+    set view    [bench::int1_view $netlist]
 
     # The event-driven sequencer names its compiled logic from the root
     set sequencer [file join $folder sequencer_cosim.spice]
@@ -85,6 +86,7 @@ command_line::main {
         command_line::fail "the records hold [dict get $figures $count_name] cycles, $count are needed"
     }
 
+    puts "int1: $view core"
     puts $output
     set cycles [expr {[llength $records] * (23 + $record)}]
     command_line::print_figures [list \

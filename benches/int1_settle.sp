@@ -1,7 +1,6 @@
 * int1_settle  first integrator settling and summing-node dip
 * ----------------------------------------------------------------------------
 
-.include ../spice/int1.spice
 .include ../spice/adder.spice
 .include ../spice/wire_loads.spice
 .include stimulus.spice

@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * int1_settle_body.spice  sources, first integrator, load and measures
 * ----------------------------------------------------------------------------
-* Shared by int1_settle.sp (schematic) and int1_settle_drawn.sp (drawn core).
+* Shared by int1_settle.sp (signoff/onasigma.toml, and the sndr bench) and
+* int1_settle_drawn.sp (signoff/int1.toml). Both take int1 from signoff.
 
 * ---------------------------------------------------------------- supplies
 Vdda    vdda    0       {vdd}
@@ -108,12 +109,19 @@ xwires  vssa vssd p1 p1b p1d p1db p2 p2b p2d p2db dac1 dac1b dac0 dac0b vcmi vcm
 * ---------------------------------------------------------------- initial state
 * CTRL and the OTA1 outputs only hold charge, so the operating point leaves
 * them anywhere. They start near balance, so that two reset cycles settle
-* the CMFB without pumping VCMI and VCMO through Ci.
-.ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(xint1.xota.ctrl)={0.4*vdd}
+* the CMFB without pumping VCMI and VCMO through Ci. OTA1's inner nets are
+* named xota.ctrl in the schematic and xota_ctrl in the extracted core.
+* signoff renames them in a deck of its own, but the sndr bench runs this
+* deck as it stands, so both names are given. ngspice warns of the .ic node
+* that does not exist and ignores it, and the tail name that does not exist
+* is a node of its own, which carries no current through its resistor.
+.ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(xint1.xota.ctrl)={0.4*vdd} v(xint1.xota_ctrl)={0.4*vdd}
+Rtail_schematic xint1.xota.tail ota1_tail 1
+Rtail_extracted xint1.xota_tail ota1_tail 1
 
 * ---------------------------------------------------------------- analysis
 .control
-save v(vdda) v(ck) v(p2) v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn) v(xint1.xota.tail)
+save v(vdda) v(ck) v(p2) v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn) v(ota1_tail)
 tran 5n 4.57u
 
 meas tran supply find v(vdda) at=1n
@@ -202,7 +210,7 @@ meas tran sump_min min v(xint1.sump)
 meas tran sumn_min min v(xint1.sumn)
 let min_sum_v = (sump_min lt sumn_min) ? sump_min : sumn_min
 
-meas tran tail_at  find v(xint1.xota.tail) at=$&p2_fall
+meas tran tail_at  find v(ota1_tail) at=$&p2_fall
 meas tran sump_at  find v(xint1.sump) at=$&p2_fall
 meas tran sumn_at  find v(xint1.sumn) at=$&p2_fall
 let tail_v     = supply - tail_at

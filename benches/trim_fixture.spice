@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * trim_fixture.spice  open-loop first integrator for offset and trim
 * ----------------------------------------------------------------------------
-* Needs int1.spice, adder.spice, wire_loads.spice, stimulus.spice and
+* Needs int1 (from signoff), adder.spice, wire_loads.spice, stimulus.spice and
 * int1_load.spice, and the parameters vdd, period and clock_delay. The
 * source nodes drive kit inverters, so each pin is the complement of its
 * source.

@@ -1,13 +1,13 @@
 * trim_point  offset trim of one mismatch sample, open-loop first integrator
 * ----------------------------------------------------------------------------
-* Schematic. trim_search.tcl copies this deck into the run folder and fills
-* in every field between at signs. The header's own .temp is overridden by
+* trim_search.tcl copies this deck into the run folder and fills in every
+* field between at signs. int1 comes from @NETLIST@, extracted from its layout
+* unless signoff runs the schematic. The header's own .temp is overridden by
 * "option temp" before each transient, and the sample's mismatch stays the
 * same through all three, because the circuit is never reloaded.
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/int1.spice
 .include @ROOT@/spice/adder.spice
 .include @ROOT@/spice/wire_loads.spice
 .include @ROOT@/benches/stimulus.spice
@@ -42,7 +42,11 @@ Vtrim5 trim_source5 0 pwl(0 {vdd} 1 {vdd})
 
 Xfixture reset_source trim_source0 trim_source1 trim_source2 trim_source3 trim_source4
 + trim_source5 v1p v1n trim_fixture
-.ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(xfixture.xint1.xota.ctrl)={0.4*vdd}
+* CTRL is xota.ctrl in the schematic and xota_ctrl in the extracted core,
+* and signoff renames neither inside the fixture, so both are set. ngspice
+* warns of the one that does not exist and ignores it.
+.ic v(v1p)={vdd/2} v(v1n)={vdd/2}
++ v(xfixture.xint1.xota.ctrl)={0.4*vdd} v(xfixture.xint1.xota_ctrl)={0.4*vdd}
 
 .control
 save v(v1p) v(v1n)

@@ -1,12 +1,11 @@
 * trim_sweep  trim DAC steps on the open-loop first integrator
 * ----------------------------------------------------------------------------
-* Schematic. Offsets are input-referred and positive where the modulator
+* Offsets are input-referred and positive where the modulator
 * would read a positive input. A positive code moves the offset up.
 *
 * The DAC is binary-weighted, so the bench measures +0, -0 and each weight of
 * either sign, and builds every other code by superposition.
 
-.include ../spice/int1.spice
 .include ../spice/adder.spice
 .include ../spice/wire_loads.spice
 .include stimulus.spice
@@ -48,7 +47,11 @@ Vtrim5 trim_source5 0 pulse({vdd} 0 {start + segment + 35n}    1n 1n {segment - 
 
 Xfixture reset_source trim_source0 trim_source1 trim_source2 trim_source3 trim_source4
 + trim_source5 v1p v1n trim_fixture
-.ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(xfixture.xint1.xota.ctrl)={0.4*vdd}
+* CTRL is xota.ctrl in the schematic and xota_ctrl in the extracted core,
+* and signoff renames neither inside the fixture, so both are set. ngspice
+* warns of the one that does not exist and ignores it.
+.ic v(v1p)={vdd/2} v(v1n)={vdd/2}
++ v(xfixture.xint1.xota.ctrl)={0.4*vdd} v(xfixture.xint1.xota_ctrl)={0.4*vdd}
 
 * ---------------------------------------------------------------- measurement
 * Vos = delta(v1) Ci1 / (cycles Cs1), with v1 taken 15 ns before the end of

@@ -8,6 +8,22 @@
 * breakpoints at the clock edges while the clock generator is held
 Xmarks 0 clock_edge_marks
 
+* ---------------------------------------------------------------- OTA1 tail current
+* The extracted core has no device names, so the tail current is read on a
+* copy of OTA1's tail source. Buffers hold its gate at VBP and its drain at
+* the tail node, so it loads neither, and its own supply stays out of the pin
+* currents. The tail node is xota.tail in the schematic and xota_tail in the
+* extracted core, and signoff renames neither below the top level, so both
+* names are joined to the sense node. The one that does not exist is a node
+* of its own with no other element, so no current flows in either resistor.
+.include ../build/schematic/ota1_tail.spice
+Rtail1_schematic xdut.xint1.xota.tail tail1_sense 1
+Rtail1_extracted xdut.xint1.xota_tail tail1_sense 1
+Vtail1 tail1_supply 0 {vdd}
+Egate1 tail1_gate  0 xdut.vbp 0 1
+Etail1 tail1_drain 0 tail1_sense 0 1
+Xtail1 tail1_drain tail1_gate tail1_supply ota1_tail
+
 * ---------------------------------------------------------------- stimulus
 * Zero differential input, EN rising at 0.3 us, 64 cycles in all
 Ven   en_source 0 pwl(0 0 300n 0 301n {vdd})
@@ -18,11 +34,15 @@ Vsrcn srcn 0 {vdd/2}
 .control
 save v(en) v(dvalid) v(clk) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 + v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
-+ i(vdda) i(vibias) v(xdut.vcmi)
-+ @m.xdut.xint1.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
++ i(vdda) i(vibias) v(xdut.vcmi) v(tail1_sense)
++ @m.xtail1.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xint2.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 5n 20.0125u
 set run = $curplot
+set wr_singlescale
+set wr_vecnames
+wrdata wake_waves.dat v(en) v(dvalid) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
++ v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.vcmi)
 let t_stop = 20.0125u
 
 let cm1     = 0.5*(v(xdut.v1p) + v(xdut.v1n))
@@ -30,7 +50,7 @@ let cm2     = 0.5*(v(xdut.v2p) + v(xdut.v2n))
 let incm1   = 0.5*(v(xdut.xint1.sump) + v(xdut.xint1.sumn))
 let incm2   = 0.5*(v(xdut.xint2.sump) + v(xdut.xint2.sumn))
 let supply  = -i(vdda)
-let tail1   = @m.xdut.xint1.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
+let tail1   = @m.xtail1.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
 let tail2   = @m.xdut.xint2.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
 let ibias   = i(vibias)
 

@@ -58,6 +58,30 @@ proc ::bench::figures {text} {
     return $found
 }
 
+# View of int1 in the netlist that signoff handed over: "schematic" where
+# its subcircuit holds the network and OTA1 as instances, "extracted" where
+# it is the flat netlist of the layout. A netlist without int1 fails.
+proc ::bench::int1_view {netlist} {
+    set inside 0
+    set found 0
+    set instances 0
+    regsub -all {\n\+} [read_file $netlist] " " text
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+int1\s} $line]} {
+            set inside 1
+            incr found
+        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^\s*x\S*\s.*\s(int1_network|ota1)\s*$} $line]} {
+            incr instances
+        }
+    }
+    if {$found != 1} {
+        command_line::fail "$netlist defines int1 $found times, once is needed"
+    }
+    return [expr {$instances ? "schematic" : "extracted"}]
+}
+
 proc ::bench::require {figures names source} {
     foreach name $names {
         if {![dict exists $figures $name]} {

@@ -2,6 +2,7 @@
 * int1.spice  first integrator with trim DAC and OTA1
 * ----------------------------------------------------------------------------
 * MIM top plates (first node) face the summing nodes, bottom plates the driven nodes.
+* The cell is drawn (layout/int1.tcl), and its wiring comes from extraction.
 
 * ---------------------------------------------------------------- network
 .subckt int1_network VDDA VSSA VDDD VSSD INP INN VREFP VREFN VCMI
@@ -102,16 +103,6 @@ Xtrim VDDA VSSA VDDD VSSD VREFP VREFN VCMI TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 XCfix_1 V1P V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 XCfix_2 V1P V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 XCfix_3 V1P V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
-
-* estimated wire loads, dropped once the core is drawn
-Cwsump SUMP VSSA 50f
-Cwsumn SUMN VSSA 50f
-Cwtopp TOPP VSSA 20f
-Cwtopn TOPN VSSA 20f
-Cwbotp BOTP VSSA 30f
-Cwbotn BOTN VSSA 30f
-Cwv1p  V1P VSSA 50f
-Cwv1n  V1N VSSA 50f
 .ends int1_network
 
 * ---------------------------------------------------------------- integrator

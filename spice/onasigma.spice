@@ -2,7 +2,8 @@
 * onasigma.spice  second-order delta-sigma modulator, top level
 * ----------------------------------------------------------------------------
 
-.include int1.spice
+* int1 is a drawn cell, which signoff hands to every bench with the leaf
+* cells, extracted from build/layout/int1.gds.
 .include int2.spice
 .include adder.spice
 .include wire_loads.spice
