@@ -225,3 +225,62 @@ signoff/int1.toml -j 2`` took 108 s of wall time and 173 s of CPU. The
 int1_settle runs on the extracted core at three corners took 98 s of that
 wall time, and the planted layout fault 9 s. The clean-clone run of section 3 predates
 this configuration.
+
+6 Extracted first integrator
+============================
+
+Every bench that uses int1 now simulates its extracted core (design note
+5.9). The table gives the CPU of each such bench at tt on the extracted
+core, measured with ``/usr/bin/time signoff sim signoff/onasigma.toml
+BENCH --corner tt`` on this machine while other runs shared it. The same
+load raised the CPU of the schematic int1_settle and trim_sweep about
+twofold over section 2, so the figures are not comparable with that table
+one for one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Cycles
+     - CPU (s), schematic, section 2
+     - CPU (s), extracted, shared machine
+     - Extracted over schematic, same load
+   * - int1_settle
+     - 14.6
+     - 36
+     - 141
+     - 1.9 (analysis time of the run deck)
+   * - trim_sweep
+     - 101
+     - 169
+     - 670
+     - 1.6
+   * - wake
+     - 64
+     - 220
+     - 509
+     - 
+   * - power
+     - 61
+     - 154
+     - 331
+     - 
+   * - convert_dc
+     - 688
+     - 1085
+     - 3078
+     - 
+   * - sndr
+     - 
+     - 93
+     - 231
+     - 
+
+Section 2 with the sndr bench (about 330 s) and the coming agreement
+bench (about 1300 s) already sums to about 9400 s, against the budget of
+9000 s. The first-integrator benches (int1_settle, trim_sweep and
+trim_search, 2301 s over every corner in section 2) grow by 1.6 to 1.9 at
+the same load, which adds about 1400 s to 2100 s before the whole-circuit
+benches are counted. The whole run must be timed again with ``make times``
+on an unloaded machine. Each session of convert_dc took about 1540 s of CPU
+here, against the limit of 900 s for one session.

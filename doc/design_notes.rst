@@ -1046,6 +1046,37 @@ cycle-to-cycle movement of the common modes.
      - 6.88
      - 0.120
 
+2.10 CPU on the extracted core
+------------------------------
+
+The extracted core costs 1.6 to 1.9 times the CPU of the schematic in the
+first-integrator benches (design note 5.9), and most of it is the
+evaluation of its 312 transistors, one for each finger. Two savings were
+measured on the tt runs of note 5.9 and are not in use.
+
+A copy of the extracted int1_settle run deck with the parallel fingers of
+each device merged into one instance (same nets, model, w and l, with
+``mult`` and ``m`` set to the count and the diffusion areas and perimeters
+averaged, and the six shorted dummies dropped) has 167 transistors and
+1866 equations, as many as the schematic. It took 90.5 s of analysis
+against 142.5 s for the deck as extracted, and read a settle_error_pct of
+0.8449 % against 0.8454 %. At a corner this merge is exact, because every
+finger sees the same nodes. Over mismatch it is not the same draw, since
+the kit's models draw one offset for each instance and scale it by
+1/sqrt(w l mult), so the offset rows of trim_search would move by a new
+draw of their samples. signoff takes such a netlist through the cell's
+``extracted`` key.
+
+convert_dc judges each DC level by the worst output of a sinc3 filter
+(decimation 32) over 256 cycles after 64 cycles of settling, which gives
+six outputs. The records of the tt run cut to 192 measured cycles (four
+outputs, the least that scripts/convert.tcl accepts), which a shorter
+transient reproduces because the simulation is causal, read a
+dc_error_pct of 0.2380 % against 0.2502 %, a change of 0.012 % against a
+tenth of the margin of 0.075 %. That would save 64 of the 344 cycles of
+each session, but it was measured at tt only and drops two of the six
+outputs that the row judges.
+
 3 Crossing corners
 ==================
 
@@ -1599,8 +1630,8 @@ estimated 50 fF on each summing node and each output.
 ``signoff run signoff/int1.toml -j 2`` runs int1_settle on the extracted
 core at every corner. The deck benches/int1_settle_drawn.sp takes int1
 from the sign-off netlist and the other cells of the bench from
-build/schematic/int1_bench.spice, with the stimulus and measures of
-benches/int1_settle.sp (shared through benches/int1_settle_body.spice).
+build/schematic/int1_bench.spice, and includes benches/int1_settle.sp for
+the stimulus and measures.
 The next table compares the figure with the same deck on the schematic of
 int1 without wire loads (``signoff sim signoff/int1.toml int1_settle
 --corner X --schematic``).
@@ -1665,6 +1696,21 @@ which shortened the OTA1 lanes (FP to FN fell from 55.7 fF to 8.2 fF),
 brought it to 0.98 %. A track pitch of 1.5 um in the array and free lanes
 beside the shields brought it to 0.85 %.
 
+The first wake run on the extracted core stopped at its operating point
+with a singular matrix. signoff renames OTA1's inner nets (xota.tail
+becomes xota_tail) only where int1 is instantiated at the top of a deck,
+and wake reaches int1 through the modulator (xdut.xint1), so the buffer of
+the OTA1 tail copy (note 5.9) sensed a node that nothing else touched. The
+first trim_sweep run stopped on its .ic line for the same reason, because
+with ngspice's hsa behaviour an .ic on a node that does not exist is an
+error. Each bench now joins both names of such a net through 1 Ohm to a
+node of its own, and sets or reads that node.
+
+The first sndr run on the extracted core failed because sndr.tcl reads
+the steps and charge-error names from the text of int1_settle.sp, which
+then held only an include of the shared body. The stimulus and measures
+are back in int1_settle.sp, and int1_settle_drawn.sp includes it.
+
 5.7 Planted layout fault
 ------------------------
 
@@ -1681,6 +1727,192 @@ with one more.
 doc/int1_layout.png shows the core, drawn with ``$PYTHON_EXE
 scripts/layout_png.py build/layout/int1.gds doc/int1_layout.png --size 1000
 --layers 64/20,65/20,66/20,68/20,69/20,70/20,71/20,89/44``.
+
+5.9 Extracted core in the modulator benches
+-------------------------------------------
+
+signoff/onasigma.toml gives int1 the layout key of signoff/int1.toml, so
+signoff extracts build/layout/int1.gds (capacitance only) and hands the
+extracted core to every bench that instantiates int1: wake, power,
+int1_settle and trim_sweep as decks, and convert_sine, convert_dc,
+trim_search and the int1_settle step of sndr as commands, whose cell lists
+name int1. spice/int1.spice holds no estimated wire loads any more, and no
+deck includes it. The loads on the lines between blocks stay in
+spice/wire_loads.spice, which the top level includes once. V1P and V1N
+carried an estimate of 50 fF a side inside int1, and the route from int1
+to int2 and the adder has no estimate now. The conversion benches print
+``int1: extracted core`` (or ``schematic`` under ``--schematic``), from the
+form of int1 in the netlist that signoff hands over.
+
+wake read the OTA1 tail current on the device probe of the schematic, which
+the extracted core does not have. It now reads it on a copy of OTA1's tail
+source (build/schematic/ota1_tail.spice, cut from the ota1 netlist by
+``make schematic``) whose gate and drain are held at VBP and at the tail
+node by buffers.
+
+The next table compares each figure at tt with the schematic figure of the
+results table in the README (estimated wire loads). Each extracted figure
+comes from ``signoff sim signoff/onasigma.toml BENCH --corner tt --out
+build/core_runs/BENCH_tt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Schematic
+     - Extracted
+   * - Enable to data-valid
+     - wake
+     - 6.60 us
+     - 6.60 us
+   * - OTA1 common mode at data-valid
+     - wake
+     - 0.4 mV
+     - 8.24 mV
+   * - OTA2 common mode at data-valid
+     - wake
+     - 3.1 mV
+     - 4.01 mV
+   * - Bias currents at data-valid
+     - wake
+     - 0.10 %
+     - 0.143 %
+   * - Bias start-up
+     - wake
+     - 4.94 us
+     - 5.33 us
+   * - Lowest first-integrator summing node, waking and running
+     - wake
+     - 
+     - -0.040 V, 0.338 V
+   * - First-integrator error against the ideal charge
+     - int1_settle
+     - 0.151 %
+     - 0.845 %
+   * - Active power
+     - power
+     - 0.316 mW
+     - 0.336 mW
+   * - Power-down current
+     - power
+     - 0.058 uA
+     - 0.055 uA
+   * - Trim range, positive and negative
+     - trim_sweep
+     - 22.33 mV, 22.36 mV
+     - 47.18 mV, 55.37 mV
+   * - Smallest and largest trim step
+     - trim_sweep
+     - 0.714 mV, 0.732 mV
+     - -5.031 mV, 4.666 mV
+   * - Converting DC, worst error
+     - convert_dc
+     - 0.073 %
+     - 0.250 %
+   * - SNDR at -6 dBFS (model)
+     - sndr
+     - 62.3 dB
+     - 62.6 dB
+   * - Dynamic range (model)
+     - sndr
+     - 73.7 dB
+     - 72.2 dB
+
+The wake waveforms (summing nodes, common modes and outputs, written by
+the bench to wake_waves.dat in its run folder) show every summing node
+above -0.05 V from EN on, VCMI settled by 5 us, and both output common
+modes near 0.91 V after DVALID with a ripple of a few millivolts at the
+bit pattern of the idle loop. The larger OTA1 common-mode figure is that
+ripple averaged over one cycle at DVALID against the last cycle.
+
+The first-integrator error is the row that misses on the schematic
+already (note 5.5). In the sndr bench it raises the charge errors of the
+steps that end at the loop's peaks, yet the model's SNDR at -6 dBFS moved
+by only 0.3 dB, while the dynamic range fell by 1.5 dB.
+
+CPU is given in the next table, as /usr/bin/time counts the whole
+``signoff sim`` with its extraction (about 6 s). The machine was shared
+with other runs during these measurements (load average 2 to 8 on 8
+cores), which inflates CPU. Run at the same time on the same load, the
+int1_settle deck took 73.4 s of analysis on the schematic and 142.5 s on
+the extracted core (``rusage all`` in copies of both run decks), a ratio
+of 1.9, and trim_sweep with ``--schematic`` took 412 s against 670 s on
+the extracted core a few minutes earlier, a ratio of 1.6. The schematic
+figures of the CI time table were 36 s and 169 s, so the load alone
+raised CPU about twofold. The extracted core has 312 transistors, one for each finger, and
+2621 equations against 1866, and the device evaluation dominates (108.9 s
+of the 142.5 s is matrix load).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schematic CPU (s), CI time table
+     - Extracted CPU (s), tt
+   * - wake
+     - 220
+     - 509
+   * - power
+     - 154
+     - 331
+   * - int1_settle
+     - 36
+     - 141
+   * - trim_sweep
+     - 169
+     - 670
+   * - convert_dc
+     - 1085
+     - 3078
+   * - sndr
+     - 93
+     - 231
+
+Each of the two ngspice sessions of convert_dc ran for 25 to 26 minutes of
+wall time at full load of one core, against the limit of 15 minutes of CPU
+for one session.
+
+5.10 Trim DAC on the extracted core
+-----------------------------------
+
+trim_sweep on the extracted core at tt (``signoff sim
+signoff/onasigma.toml trim_sweep --corner tt --out
+build/core_runs/trim_sweep_tt``) read weights that do not follow the
+binary sizes: code 0 at 3.68 mV with no mismatch, the +1 weight 0.158 mV
+and the -1 weight 4.377 mV against 0.72 mV on the schematic, and the +16
+and -16 weights 25.74 mV and 25.02 mV against 11.5 mV. The largest step is
+4.666 mV and the smallest -5.031 mV, so trim_step and trim_monotonic miss.
+The same bench on the schematic of int1 (``--schematic``, run at the same
+time) read 22.33 mV, 22.35 mV, 0.716 mV and 0.735 mV, so the bench
+reads the schematic as before and the change comes from the layout.
+
+The wiring capacitance of the extracted netlist (build/core_runs/trim_sweep_tt/spec/trim_sweep/tt/cells.spice)
+couples the P-side and N-side trim nets by about as much as a trim unit,
+one MIM capacitor of 2 um by 2 um. The largest couplings are given in the
+following table. The wiring between BOTP0 and DIVP alone is 16.2 fF, and
+SUMP carries 6.1 fF to CPLP against 5.0 fF from SUMN to CPLN. The trim
+DAC's lanes and spines need to be drawn again with the P-side and N-side
+nets apart and shielded, as the array's were (note 5.6), and its weights
+checked with trim_sweep on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net pair
+     - Wiring (fF)
+   * - CPLP to DIVN
+     - 8.59
+   * - DIVP to DIVN
+     - 8.59
+   * - CPLP to CPLN
+     - 8.38
+   * - BOTP0 to BOTN4
+     - 7.57
+   * - DIVP to BOTN0
+     - 7.36
+   * - CPLN to BOTP4
+     - 2.99
 
 6 Wake-up sequencer
 ===================
