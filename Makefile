@@ -79,8 +79,9 @@ build/rtl/sequencer_logic.vvp: build/rtl/sequencer_logic.v
 	iverilog -g2005 -DFUNCTIONAL -DUNIT_DELAY=#0.001 -s sequencer_logic -o $@ $(HD_VLOG) $<
 
 # ---------------------------------------------------------------- main job
-# The whole modulator converting a sine at the typical corner.
-demo: all
+# The whole modulator converting a sine at the typical corner, with int1
+# extracted from its layout.
+demo: all layout
 	signoff sim signoff/onasigma.toml convert_sine --corner tt
 
 # ---------------------------------------------------------------- tests
@@ -111,28 +112,28 @@ $(STUDIES)/%_tight.sp: benches/%.sp scripts/study_deck.tcl
 $(STUDIES)/%_long.sp: benches/%.sp scripts/study_deck.tcl
 	tclsh scripts/study_deck.tcl -deck $< -out $@ -factor 1 -cycles 32
 
-precision: all $(STUDIES)/trim_sweep_tight.sp $(STUDIES)/int1_settle_tight.sp $(STUDIES)/trim_point_tight.sp
+precision: all layout $(STUDIES)/trim_sweep_tight.sp $(STUDIES)/int1_settle_tight.sp $(STUDIES)/trim_point_tight.sp
 	signoff sim studies/precision.toml int1_settle_tight trim_sweep_tight \
 	  --corner tt,ss_cold,ff_hot -j 3 --out $(STUDIES)/precision
 	signoff sim studies/precision.toml trim_search_tight --corner tt --samples 2 --at temp=-40 \
 	  -j 2 --out $(STUDIES)/precision_search
 
-records: all $(STUDIES)/trim_sweep_long.sp $(STUDIES)/trim_point_long.sp
+records: all layout $(STUDIES)/trim_sweep_long.sp $(STUDIES)/trim_point_long.sp
 	signoff sim studies/records.toml trim_sweep_long --corner tt,ss_cold,ff_hot -j 3 \
 	  --out $(STUDIES)/records
 	signoff sim studies/records.toml trim_search_long --corner tt --samples 2 --at temp=-40 \
 	  -j 2 --out $(STUDIES)/records_search
 
-crossings: all
+crossings: all layout
 	signoff sim studies/crossings.toml ota1_loop ota2_loop int1_settle bit_timing wake \
 	  --corner $(CROSSINGS) -j 2 --out $(STUDIES)/crossings
 
-trim_mismatch: all
+trim_mismatch: all layout
 	signoff sim studies/trim_mismatch.toml trim_sweep --corner tt --samples 8 -j 2 \
 	  --out $(STUDIES)/trim_mismatch
 
 # CPU time of every bench at every corner, for the CI time table
-times: all
+times: all layout
 	bash scripts/bench_times.sh 5
 
 # ---------------------------------------------------------------- model records
@@ -141,7 +142,7 @@ times: all
 # build/model_records, and gnuplot draws the datasheet plots into doc/.
 MODEL_RECORDS := build/model_records
 
-model_records: all
+model_records: all layout
 	@command -v gnuplot >/dev/null || { apt-get update -qq && \
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox; }
 	signoff sim signoff/onasigma.toml sndr --corner tt --out $(MODEL_RECORDS)/sndr
