@@ -275,6 +275,11 @@ one for one.
      - 93
      - 231
      - 
+   * - trim_search, one point
+     - 59
+     - 61
+     - 213 to 220
+     - 
 
 Section 2 with the sndr bench (about 330 s) and the coming agreement
 bench (about 1300 s) already sums to about 9400 s, against the budget of

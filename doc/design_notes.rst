@@ -1810,6 +1810,10 @@ build/core_runs/BENCH_tt``.
      - convert_dc
      - 0.073 %
      - 0.250 %
+   * - Trimmed offset, samples 1 and 2 at 27 C
+     - trim_search
+     - 
+     - 2.230 mV, 2.181 mV
    * - SNDR at -6 dBFS (model)
      - sndr
      - 62.3 dB
@@ -1868,6 +1872,9 @@ of the 142.5 s is matrix load).
    * - sndr
      - 93
      - 231
+   * - trim_search, one point (bench's own count)
+     - 61
+     - 213 to 220
 
 Each of the two ngspice sessions of convert_dc ran for 25 to 26 minutes of
 wall time at full load of one core, against the limit of 15 minutes of CPU
@@ -1886,6 +1893,15 @@ and -16 weights 25.74 mV and 25.02 mV against 11.5 mV. The largest step is
 The same bench on the schematic of int1 (``--schematic``, run at the same
 time) read 22.33 mV, 22.35 mV, 0.716 mV and 0.735 mV, so the bench
 reads the schematic as before and the change comes from the layout.
+
+trim_search on two mismatch samples at 27 C (``signoff sim
+signoff/onasigma.toml trim_search --corner tt --samples 2 --at temp=27
+--out build/core_runs/trim_search_tt_s2``) measured weights of 4.64 mV,
+3.94 mV, 7.61 mV, 14.95 mV and 25.29 mV for bits 1 to 16 of sample 2. The
+production search assumes binary weights, and it chose codes -4 and 0,
+which left 2.230 mV and 2.181 mV against the 1.5 mV of offset_trimmed.
+Each point cost 213 s to 220 s of CPU by the bench's own count, against
+61 s a point in the CI time table.
 
 The wiring capacitance of the extracted netlist (build/core_runs/trim_sweep_tt/spec/trim_sweep/tt/cells.spice)
 couples the P-side and N-side trim nets by about as much as a trim unit,
