@@ -1753,7 +1753,8 @@ node by buffers.
 The next table compares each figure at tt with the schematic figure of the
 results table in the README (estimated wire loads). Each extracted figure
 comes from ``signoff sim signoff/onasigma.toml BENCH --corner tt --out
-build/core_runs/BENCH_tt``.
+build/core_runs/BENCH_tt``, and trim_search's from the two points of note
+5.10.
 
 .. list-table::
    :header-rows: 1
@@ -1825,7 +1826,7 @@ build/core_runs/BENCH_tt``.
 
 The wake waveforms (summing nodes, common modes and outputs, written by
 the bench to wake_waves.dat in its run folder) show every summing node
-above -0.05 V from EN on, VCMI settled by 5 us, and both output common
+above -0.05 V from EN on, VCMI settled by about 6 us, and both output common
 modes near 0.91 V after DVALID with a ripple of a few millivolts at the
 bit pattern of the idle loop. The larger OTA1 common-mode figure is that
 ripple averaged over one cycle at DVALID against the last cycle.
