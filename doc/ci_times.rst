@@ -270,6 +270,11 @@ one for one.
      - 1085
      - 3078
      - 
+   * - convert_sine
+     - 688
+     - 1080
+     - 3167
+     - 
    * - sndr
      - 
      - 93

@@ -1807,6 +1807,10 @@ build/core_runs/BENCH_tt``, and trim_search's from the two points of note
      - trim_sweep
      - 0.714 mV, 0.732 mV
      - -5.031 mV, 4.666 mV
+   * - Converting a sine, rms error
+     - convert_sine
+     - 0.028 %
+     - 0.200 %
    * - Converting DC, worst error
      - convert_dc
      - 0.073 %
@@ -1870,6 +1874,9 @@ of the 142.5 s is matrix load).
    * - convert_dc
      - 1085
      - 3078
+   * - convert_sine
+     - 1080
+     - 3167
    * - sndr
      - 93
      - 231
@@ -1908,10 +1915,15 @@ The wiring capacitance of the extracted netlist (build/core_runs/trim_sweep_tt/s
 couples the P-side and N-side trim nets by about as much as a trim unit,
 one MIM capacitor of 2 um by 2 um. The largest couplings are given in the
 following table. The wiring between BOTP0 and DIVP alone is 16.2 fF, and
-SUMP carries 6.1 fF to CPLP against 5.0 fF from SUMN to CPLN. The trim
-DAC's lanes and spines need to be drawn again with the P-side and N-side
-nets apart and shielded, as the array's were (note 5.6), and its weights
-checked with trim_sweep on the extracted core.
+SUMP carries 6.1 fF to CPLP against 5.0 fF from SUMN to CPLN. A copy of
+the tt run deck without the 51 capacitors (56.8 fF) between P-side and
+N-side trim nets read a +1 weight of 2.014 mV, a -1 weight of 4.688 mV and
+a largest step of 4.758 mV, so those couplings are not the whole cause,
+and the wiring on each side (16.2 fF from BOTP0 to DIVP) and to the
+summing nodes must be looked at too. The trim DAC's lanes and spines need
+to be drawn again with the P-side and N-side nets apart and shielded, as
+the array's were (note 5.6), and its weights checked with trim_sweep on
+the extracted core.
 
 .. list-table::
    :header-rows: 1

@@ -32,33 +32,36 @@ INN --1k--+         |  +------------+ v1 |       |  |   +------------+ v2
 
 ## 2 Results
 
-The table gives the schematic figures of `make times` (run on 2026-12-23), which
-runs `signoff sim signoff/onasigma.toml BENCH --corner X` for every bench at
-every corner of its rows, on this design before layout. Every figure is a
-schematic figure (estimated wire loads, no extraction). Missed rows, and rows
-that depend on the loop model, stand in signoff/pending.
+The first integrator is drawn, and every bench that uses it now simulates
+its extracted core (design note 5.9). The column "tt, extracted" gives those
+benches at tt, each from `signoff sim signoff/onasigma.toml BENCH --corner tt`
+on the extracted core. The columns tt, ss_cold and ff_hot give the schematic
+figures of `make times` (run on 2026-12-23), which ran every bench at every
+corner of its rows before layout, with estimated wire loads in place of the
+drawn core. The OTA loop rows do not use int1. Missed rows, and rows that
+depend on the loop model, stand in signoff/pending.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Enable to data-valid (wake) | at most 10 us | 6.60 us | 6.60 us | 6.60 us |
-| OTA1 common mode at data-valid | at most 20 mV | 0.4 mV | 4.2 mV | 11.7 mV |
-| OTA2 common mode at data-valid | at most 20 mV | 3.1 mV | 7.0 mV | 10.1 mV |
-| Bias currents at data-valid | at most 2 % | 0.10 % | 0.13 % | 0.14 % |
-| OTA1 phase margin | at least 60 deg | 89.7 deg | 91.1 deg | 89.1 deg |
-| OTA1 CMFB phase margin | at least 45 deg | 86.0 deg | 85.1 deg | 85.7 deg |
-| OTA2 phase margin | at least 60 deg | 90.0 deg | 95.4 deg | 88.8 deg |
-| OTA2 CMFB phase margin | at least 45 deg | 87.9 deg | 89.5 deg | 87.4 deg |
-| First-integrator error against the ideal charge | at most 0.1 % | 0.151 % (missed) | 0.120 % (missed) | 0.250 % (missed) |
-| Trim range, positive | at least 15 mV | 22.33 mV | 22.49 mV | 22.10 mV |
-| Trim range, negative | at least 15 mV | 22.36 mV | 22.50 mV | 22.13 mV |
-| Smallest trim step | at least 0 mV | 0.714 mV | 0.711 mV | 0.710 mV |
-| Largest trim step | at most 1 mV | 0.732 mV | 0.730 mV | 0.716 mV |
-| Active power | at most 0.5 mW | 0.316 mW | | |
-| Power-down current | at most 0.2 uA | 0.058 uA | | 3.06 uA (printed only) |
-| Converting a sine, rms error | at most 1 % | 0.028 % | | |
-| Converting DC, worst error | at most 1 % | 0.073 % | 0.012 % | 0.165 % |
-| SNDR at -6 dBFS, 3076 Hz (model) | at least 80 dB | 62.3 dB (missed) | 69.9 dB (missed) | 56.5 dB (missed) |
-| Dynamic range (model) | at least 90 dB | 73.7 dB (printed only) | 74.7 dB (printed only) | 73.8 dB (printed only) |
+| Row | Limit | tt, extracted | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Enable to data-valid (wake) | at most 10 us | 6.60 us | 6.60 us | 6.60 us | 6.60 us |
+| OTA1 common mode at data-valid | at most 20 mV | 8.24 mV | 0.4 mV | 4.2 mV | 11.7 mV |
+| OTA2 common mode at data-valid | at most 20 mV | 4.01 mV | 3.1 mV | 7.0 mV | 10.1 mV |
+| Bias currents at data-valid | at most 2 % | 0.143 % | 0.10 % | 0.13 % | 0.14 % |
+| OTA1 phase margin | at least 60 deg |  | 89.7 deg | 91.1 deg | 89.1 deg |
+| OTA1 CMFB phase margin | at least 45 deg |  | 86.0 deg | 85.1 deg | 85.7 deg |
+| OTA2 phase margin | at least 60 deg |  | 90.0 deg | 95.4 deg | 88.8 deg |
+| OTA2 CMFB phase margin | at least 45 deg |  | 87.9 deg | 89.5 deg | 87.4 deg |
+| First-integrator error against the ideal charge | at most 0.1 % | 0.845 % (missed) | 0.151 % (missed) | 0.120 % (missed) | 0.250 % (missed) |
+| Trim range, positive | at least 15 mV | 47.18 mV | 22.33 mV | 22.49 mV | 22.10 mV |
+| Trim range, negative | at least 15 mV | 55.37 mV | 22.36 mV | 22.50 mV | 22.13 mV |
+| Smallest trim step | at least 0 mV | -5.031 mV (missed) | 0.714 mV | 0.711 mV | 0.710 mV |
+| Largest trim step | at most 1 mV | 4.666 mV (missed) | 0.732 mV | 0.730 mV | 0.716 mV |
+| Active power | at most 0.5 mW | 0.336 mW | 0.316 mW | | |
+| Power-down current | at most 0.2 uA | 0.055 uA | 0.058 uA | | 3.06 uA (printed only) |
+| Converting a sine, rms error | at most 1 % | 0.200 % | 0.028 % | | |
+| Converting DC, worst error | at most 1 % | 0.250 % | 0.073 % | 0.012 % | 0.165 % |
+| SNDR at -6 dBFS, 3076 Hz (model) | at least 80 dB | 62.6 dB (missed) | 62.3 dB (missed) | 69.9 dB (missed) | 56.5 dB (missed) |
+| Dynamic range (model) | at least 90 dB | 72.2 dB (printed only) | 73.7 dB (printed only) | 74.7 dB (printed only) | 73.8 dB (printed only) |
 
 The two model rows come from `signoff sim signoff/onasigma.toml sndr --corner X`.
 That bench simulates the OTA loops, the first-integrator steps and the
@@ -74,7 +77,9 @@ signoff/int1.toml judges it alone. Its DRC is clean in Magic and in the
 kit's KLayout deck, LVS matches 286 devices and 39 ports, and on the
 extracted core (`signoff run signoff/int1.toml`) the first-integrator error
 reads 0.847 %, 1.009 % and 0.756 % at tt, ss_cold and ff_hot (limit
-0.1 %). The modulator rows above still run on the schematic.
+0.1 %). On the extracted core the trim DAC's weights move, because its
+P-side and N-side nets couple by about a trim unit in the layout, and the
+trim step rows miss (design note 5.10).
 
 The offset rows run at the typical process over eight mismatch samples at
 -40 C, 27 C and 85 C, with the code chosen at 27 C by the production search.
@@ -84,7 +89,11 @@ The untrimmed offset ranged from -4.26 mV to
 missed at two of the 24 points, both of sample 6 (0.555 mV at 27 C and 0.581 mV at 85 C). Until the loop model exists, the search runs the
 production procedure on the offset and DAC steps just measured on
 transistors, and it rounds to the count step of 2/N of full scale that a
-bitstream of N bits has.
+bitstream of N bits has. Those figures are schematic figures. On the
+extracted core, samples 1 and 2 at 27 C (`signoff sim signoff/onasigma.toml
+trim_search --corner tt --samples 2 --at temp=27`) were left at 2.230 mV
+and 2.181 mV after the search, because the trim DAC's weights are no
+longer binary (design note 5.10).
 
 The project's own rows come from bit_timing and wake. The DAC lines change
 at least 0.36 ns, 0.47 ns and 0.30 ns after the delayed phase 2 falls at tt,
@@ -123,7 +132,7 @@ and then runs.
 
 | Command | What it does |
 |---|---|
-| `make demo` | the main job: the whole modulator, every block as transistors, converting a 5 kHz sine at -6 dBFS at the typical corner in two runs of half a period (`signoff sim signoff/onasigma.toml convert_sine --corner tt`, about 20 minutes) |
+| `make demo` | the main job: the whole modulator, every block as transistors, converting a 5 kHz sine at -6 dBFS at the typical corner in two runs of half a period (`signoff sim signoff/onasigma.toml convert_sine --corner tt`, 53 minutes of wall time on the extracted core on a shared machine) |
 | `make test` | the tests: the measurement-script cases (`tclsh tests/run.tcl`), then `signoff run` on every configuration in signoff/, then the list of open items |
 
 CI runs `.ci/run`, which calls `make test`.
@@ -138,7 +147,7 @@ recorded in doc/design_notes.rst and doc/ci_times.rst.
 | `make crossings` | the block benches and wake at four crossing corners |
 | `make trim_mismatch` | the trim sweep over the eight mismatch samples at tt |
 | `make times` | every bench at every corner of its rows, each run timed |
-| `make layout` | Magic draws the first integrator into build/layout/int1.gds and checks DRC; the signoff target runs it first |
+| `make layout` | Magic draws the first integrator into build/layout/int1.gds and checks DRC; every target that simulates int1 runs it first, because the benches take int1 extracted from it |
 | `make model_records` | the model at tt with the parameters of the sndr bench, swept over amplitude, tone frequency and DC level, and the datasheet plots doc/model_spectrum.png and doc/model_sndr.png |
 
 ## 4 Tools
