@@ -77,9 +77,8 @@ signoff/int1.toml judges it alone. Its DRC is clean in Magic and in the
 kit's KLayout deck, LVS matches 286 devices and 39 ports, and on the
 extracted core (`signoff run signoff/int1.toml`) the first-integrator error
 reads 0.847 %, 1.009 % and 0.756 % at tt, ss_cold and ff_hot (limit
-0.1 %). On the extracted core the trim DAC's weights move, because its
-P-side and N-side nets couple by about a trim unit in the layout, and the
-trim step rows miss (design note 5.10).
+0.1 %). On the extracted core the trim DAC's weights move, because of its
+wiring in the layout, and the trim step rows miss (design note 5.10).
 
 The offset rows run at the typical process over eight mismatch samples at
 -40 C, 27 C and 85 C, with the code chosen at 27 C by the production search.
