@@ -79,8 +79,9 @@ build/rtl/sequencer_logic.vvp: build/rtl/sequencer_logic.v
 	iverilog -g2005 -DFUNCTIONAL -DUNIT_DELAY=#0.001 -s sequencer_logic -o $@ $(HD_VLOG) $<
 
 # ---------------------------------------------------------------- main job
-# The whole modulator converting a sine at the typical corner.
-demo: all
+# The loop model on the block benches of the typical corner, int1 extracted
+# from its layout.
+demo: all layout
 	@command -v gnuplot >/dev/null || { apt-get update -qq && \
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox; }
 	signoff sim signoff/onasigma.toml sndr --corner tt --out build/demo/sndr
@@ -119,13 +120,13 @@ $(STUDIES)/%_tight.sp: benches/%.sp scripts/study_deck.tcl
 $(STUDIES)/%_long.sp: benches/%.sp scripts/study_deck.tcl
 	tclsh scripts/study_deck.tcl -deck $< -out $@ -factor 1 -cycles 32
 
-precision: all $(STUDIES)/trim_sweep_tight.sp $(STUDIES)/int1_settle_tight.sp $(STUDIES)/trim_point_tight.sp
+precision: all layout $(STUDIES)/trim_sweep_tight.sp $(STUDIES)/int1_settle_tight.sp $(STUDIES)/trim_point_tight.sp
 	signoff sim studies/precision.toml int1_settle_tight trim_sweep_tight \
 	  --corner tt,ss_cold,ff_hot -j 3 --out $(STUDIES)/precision
 	signoff sim studies/precision.toml trim_search_tight --corner tt --samples 2 --at temp=-40 \
 	  -j 2 --out $(STUDIES)/precision_search
 
-records: all $(STUDIES)/trim_sweep_long.sp $(STUDIES)/trim_point_long.sp
+records: all layout $(STUDIES)/trim_sweep_long.sp $(STUDIES)/trim_point_long.sp
 	signoff sim studies/records.toml trim_sweep_long --corner tt,ss_cold,ff_hot -j 3 \
 	  --out $(STUDIES)/records
 	signoff sim studies/records.toml trim_search_long --corner tt --samples 2 --at temp=-40 \
@@ -142,7 +143,7 @@ $(STUDIES)/wake_plot.sp: benches/wake.sp
 	  $< > $@
 	grep -q '^wrdata wake_plot.txt' $@
 
-plots: all $(STUDIES)/wake_plot.sp
+plots: all layout $(STUDIES)/wake_plot.sp
 	@command -v gnuplot >/dev/null || { apt-get update -qq && \
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox; }
 	signoff sim studies/plots.toml wake_plot --corner tt --out $(PLOTS)/wake
@@ -151,16 +152,16 @@ plots: all $(STUDIES)/wake_plot.sp
 	cp $$(find $(PLOTS)/trim_sweep -name trim_offsets.txt | head -1) $(PLOTS)/trim_offsets.txt
 	gnuplot doc/datasheet_plots.gp
 
-crossings: all
+crossings: all layout
 	signoff sim studies/crossings.toml ota1_loop ota2_loop int1_settle bit_timing wake \
 	  --corner $(CROSSINGS) -j 2 --out $(STUDIES)/crossings
 
-trim_mismatch: all
+trim_mismatch: all layout
 	signoff sim studies/trim_mismatch.toml trim_sweep --corner tt --samples 8 -j 2 \
 	  --out $(STUDIES)/trim_mismatch
 
 # CPU time of every bench at every corner, for the CI time table
-times: all
+times: all layout
 	bash scripts/bench_times.sh 5
 
 # ---------------------------------------------------------------- model records
@@ -170,7 +171,7 @@ times: all
 MODEL_RECORDS := build/model_records
 MODEL_CORNER  := tt
 
-model_records: all
+model_records: all layout
 	@command -v gnuplot >/dev/null || { apt-get update -qq && \
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox; }
 	signoff sim signoff/onasigma.toml sndr --corner $(MODEL_CORNER) --out $(MODEL_RECORDS)/sndr
@@ -189,25 +190,33 @@ layout: schematic
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null
 	@test -s build/layout/int1.gds
 
-# The schematic of int1 for LVS and for its schematic run: both levels of
-# spice/int1.spice without the estimated wire loads, which the drawn core
-# replaces, and the leaf cells that it uses. int1_bench.spice holds the other
-# cells of the settling bench of signoff/int1.toml, whose only listed cell is
-# int1.
+# The schematic of int1 for LVS and for its schematic runs: both levels of
+# spice/int1.spice and the leaf cells that it uses. int1_bench.spice holds the
+# other cells of the settling bench of signoff/int1.toml, whose only listed
+# cell is int1. ota1_tail.spice is the tail source of OTA1 alone, which wake
+# copies to read the tail current, because the extracted core has no device
+# names.
 INT1_LEAVES := tgate_large tgate_small tgate_reference_large trimdac ota1
 BENCH_LEAVES := clkgen bias srlatch tgate_small
 SUBCKT_OF_NETLIST := sed -n -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.subckt/,/^\.ends/p'
 
-schematic: build/schematic/int1.spice build/schematic/int1_bench.spice
+schematic: build/schematic/int1.spice build/schematic/int1_bench.spice build/schematic/ota1_tail.spice
 
 build/schematic/int1.spice: spice/int1.spice $(INT1_LEAVES:%=build/cells/%.spice)
 	@mkdir -p build/schematic
-	sed -e '/^Cw/d' -e '/estimated wire loads/d' $< > $@
+	cp $< $@
 	for cell in $(INT1_LEAVES); do $(SUBCKT_OF_NETLIST) build/cells/$$cell.spice; done >> $@
 
 build/schematic/int1_bench.spice: $(BENCH_LEAVES:%=build/cells/%.spice)
 	@mkdir -p build/schematic
 	for cell in $(BENCH_LEAVES); do $(SUBCKT_OF_NETLIST) build/cells/$$cell.spice; done > $@
+
+build/schematic/ota1_tail.spice: build/cells/ota1.spice
+	@mkdir -p build/schematic
+	{ echo '.subckt ota1_tail TAIL VBP VDDA'; \
+	  sed -n -e '/^XM1 TAIL VBP VDDA VDDA /{p;:more' -e 'n;/^+/{p;b more' -e '};q' -e '}' $<; \
+	  echo '.ends ota1_tail'; } > $@
+	@grep -q '^XM1 TAIL VBP VDDA VDDA ' $@
 
 clean:
 	rm -rf build/cells build/rtl build/signoff build/layout build/schematic build/flow

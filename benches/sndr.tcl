@@ -269,22 +269,22 @@ proc static_step {curve a1 level drive} {
 # leaves the charge that did not settle in phase 2. Where a step repeats,
 # the larger error is kept.
 proc charge_table {figures a1 curve vdd} {
-    set text [bench::read_file [file join $::bench_folder int1_settle_body.spice]]
+    set text [bench::read_file [file join $::bench_folder int1_settle.sp]]
     foreach vector {u_step y_step} {
         if {![regexp "compose $vector values (\[^\n\]+)" $text -> values]} {
-            command_line::fail "int1_settle_body.spice composes no $vector"
+            command_line::fail "int1_settle.sp composes no $vector"
         }
         set $vector [string map {( "" ) ""} $values]
     }
     foreach name {ci1 cs1} {
         if {![regexp "let $name\\s*=\\s*(\\S+)" $text -> value]} {
-            command_line::fail "int1_settle_body.spice sets no $name"
+            command_line::fail "int1_settle.sp sets no $name"
         }
         set deck_$name [spice_number $value]
     }
     set names [regexp -all -inline {let (qerr_\w+_fc)\s*=\s*qerr\[(\d+)\]} $text]
     if {[llength $names] != 3 * [llength $u_step] || [llength $u_step] != [llength $y_step]} {
-        command_line::fail "int1_settle_body.spice: steps and charge-error figures do not pair up"
+        command_line::fail "int1_settle.sp: steps and charge-error figures do not pair up"
     }
 
     set table [dict create]
@@ -349,7 +349,7 @@ command_line::main {
 
     # Model parameters
     set steps [llength [regexp -all -inline {let qerr_\w+_fc\s*=} \
-        [bench::read_file [file join $bench_folder int1_settle_body.spice]]]]
+        [bench::read_file [file join $bench_folder int1_settle.sp]]]]
     set curve [static_curve $settle $steps $vdd]
     set table [charge_table $settle $a1 $curve $vdd]
 

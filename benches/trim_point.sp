@@ -1,13 +1,13 @@
 * trim_point  offset trim of one mismatch sample, open-loop first integrator
 * ----------------------------------------------------------------------------
-* Schematic. trim_search.tcl copies this deck into the run folder and fills
-* in every field between at signs. The header's own .temp is overridden by
+* trim_search.tcl copies this deck into the run folder and fills in every
+* field between at signs. int1 comes from @NETLIST@, extracted from its layout
+* unless signoff runs the schematic. The header's own .temp is overridden by
 * "option temp" before each transient, and the sample's mismatch stays the
 * same through all three, because the circuit is never reloaded.
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/int1.spice
 .include @ROOT@/spice/adder.spice
 .include @ROOT@/spice/wire_loads.spice
 .include @ROOT@/benches/stimulus.spice
@@ -42,7 +42,15 @@ Vtrim5 trim_source5 0 pwl(0 {vdd} 1 {vdd})
 
 Xfixture reset_source trim_source0 trim_source1 trim_source2 trim_source3 trim_source4
 + trim_source5 v1p v1n trim_fixture
-.ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(xfixture.xint1.xota.ctrl)={0.4*vdd}
+* CTRL is xota.ctrl in the schematic and xota_ctrl in the extracted core,
+* and signoff renames neither inside the fixture. An .ic on a node that does
+* not exist stops ngspice, so both names are joined to one node through 1 Ohm
+* and the .ic is set there. The name that does not exist is a node of its
+* own, and no current flows in either resistor once the operating point is
+* found.
+Rctrl_schematic xfixture.xint1.xota.ctrl ota1_ctrl 1
+Rctrl_extracted xfixture.xint1.xota_ctrl ota1_ctrl 1
+.ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(ota1_ctrl)={0.4*vdd}
 
 .control
 save v(v1p) v(v1n)

@@ -32,11 +32,14 @@ INN --1k--+         |  +------------+ v1 |       |  |   +------------+ v2
 
 ## 2 Results
 
-The table gives the schematic figures of `make times` (run on 2026-12-23), which
-runs `signoff sim signoff/onasigma.toml BENCH --corner X` for every bench at
-every corner of its rows, on this design before layout. Every figure is a
-schematic figure (estimated wire loads, no extraction). Missed rows, and rows
-that depend on the loop model, stand in signoff/pending.
+The first integrator is drawn, and every bench that uses it now simulates
+its extracted core (design note 5.9). The column "tt, extracted" gives those
+benches at tt, each from `signoff sim signoff/onasigma.toml BENCH --corner tt`
+on the extracted core. The columns tt, ss_cold and ff_hot give the schematic
+figures of `make times` (run on 2026-12-23), which ran every bench at every
+corner of its rows before layout, with estimated wire loads in place of the
+drawn core. The OTA loop rows do not use int1. Missed rows, and rows that
+depend on the loop model, stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -82,7 +85,8 @@ signoff/int1.toml judges it alone. Its DRC is clean in Magic and in the
 kit's KLayout deck, LVS matches 286 devices and 39 ports, and on the
 extracted core (`signoff run signoff/int1.toml`) the first-integrator error
 reads 0.847 %, 1.009 % and 0.756 % at tt, ss_cold and ff_hot (limit
-0.1 %). The modulator rows above still run on the schematic.
+0.1 %). On the extracted core the trim DAC's weights move, because of its
+wiring in the layout, and the trim step rows miss (design note 5.10).
 
 The offset rows run at the typical process over eight mismatch samples at
 -40 C, 27 C and 85 C. At 27 C each sample's offset and trim-DAC steps are
