@@ -132,25 +132,16 @@ records: all layout $(STUDIES)/trim_sweep_long.sp $(STUDIES)/trim_point_long.sp
 	signoff sim studies/records.toml trim_search_long --corner tt --samples 2 --at temp=-40 \
 	  -j 2 --out $(STUDIES)/records_search
 
-# The datasheet plots of the transistor runs: wake at tt with its waveforms
-# written out, and the trim sweep at tt.
+# The datasheet plots of the transistor runs: wake and the trim sweep at tt,
+# from the waveforms and offsets that the two benches write.
 PLOTS := build/plots
 
-$(STUDIES)/wake_plot.sp: benches/wake.sp
-	@mkdir -p $(STUDIES)
-	sed -e 's#^\.include \([^/]\)#.include $(CURDIR)/benches/\1#' \
-	  -e 's/^set run = \$$curplot$$/&\nwrdata wake_plot.txt v(en) v(dvalid) v(clk) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdda)/' \
-	  $< > $@
-	grep -q '^wrdata wake_plot.txt' $@
-
-plots: all layout $(STUDIES)/wake_plot.sp
+plots: all layout
 	@command -v gnuplot >/dev/null || { apt-get update -qq && \
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox; }
-	signoff sim studies/plots.toml wake_plot --corner tt --out $(PLOTS)/wake
-	signoff sim signoff/onasigma.toml trim_sweep --corner tt --out $(PLOTS)/trim_sweep
-	cp $$(find $(PLOTS)/wake -name wake_plot.txt | head -1) $(PLOTS)/wake_plot.txt
-	cp $$(find $(PLOTS)/trim_sweep -name trim_offsets.txt | head -1) $(PLOTS)/trim_offsets.txt
-	gnuplot doc/datasheet_plots.gp
+	signoff sim signoff/onasigma.toml wake trim_sweep --corner tt -j 2 --out $(PLOTS)/runs
+	gnuplot -e "wake='$$(find $(PLOTS)/runs -name wake_waves.dat | head -1)'; \
+	  trim='$$(find $(PLOTS)/runs -name trim_offsets.txt | head -1)'" doc/datasheet_plots.gp
 
 crossings: all layout
 	signoff sim studies/crossings.toml ota1_loop ota2_loop int1_settle bit_timing wake \
@@ -169,7 +160,7 @@ times: all layout
 # then sweeps amplitude, tone frequency and DC level. The tables stay in
 # build/model_records, and gnuplot draws the datasheet plots into doc/.
 MODEL_RECORDS := build/model_records
-MODEL_CORNER  := tt
+MODEL_CORNER  := ff_hot
 
 model_records: all layout
 	@command -v gnuplot >/dev/null || { apt-get update -qq && \

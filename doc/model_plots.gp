@@ -5,6 +5,7 @@
 if (!exists("records")) records = "build/model_records"
 if (!exists("corner"))  corner  = "tt"
 if (!exists("plots"))   plots   = "doc"
+if (!exists("netlist")) netlist = "extracted core"
 
 set terminal pngcairo size 720,420 font "sans,10"
 set grid
@@ -14,7 +15,7 @@ set key top right
 #  Output spectrum at -6 dBFS
 # ------------------------------------------------------------------------------
 set output plots."/model_spectrum.png"
-set title "Model output spectrum, -6 dBFS at 3076 Hz, ".corner.", 65536-point Hann FFT"
+set title "Model output spectrum, -6 dBFS at 3076 Hz, ".corner.", ".netlist.", 65536-point Hann FFT"
 set logscale x
 set xrange [50:1.6e6]
 set yrange [-160:0]
@@ -29,7 +30,7 @@ if (exists("spectrum_only")) exit
 #  SNDR against input amplitude
 # ------------------------------------------------------------------------------
 set output plots."/model_sndr.png"
-set title "Model SNDR in 10 kHz against input amplitude, tone at 3076 Hz, ".corner
+set title "Model SNDR in 10 kHz against input amplitude, tone at 3076 Hz, ".corner.", ".netlist
 unset logscale x
 unset arrow 1
 set xrange [-80:0]

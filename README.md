@@ -155,7 +155,7 @@ recorded in doc/design_notes.rst and doc/ci_times.rst.
 | `make trim_mismatch` | the trim sweep over the eight mismatch samples at tt |
 | `make times` | every bench at every corner of its rows, each run timed |
 | `make layout` | Magic draws the first integrator into build/layout/int1.gds and checks DRC; the signoff target runs it first |
-| `make model_records` | the model with the parameters of the sndr bench at MODEL_CORNER (tt unless given), swept over amplitude, tone frequency and DC level, and the datasheet plots doc/model_spectrum.png and doc/model_sndr.png |
+| `make model_records` | the model with the parameters of the sndr bench at MODEL_CORNER (ff_hot, the worst corner, unless given), swept over amplitude, tone frequency and DC level, and the datasheet plots doc/model_spectrum.png and doc/model_sndr.png |
 | `make plots` | the datasheet plots of the transistor runs at tt: the wake-up waveform (doc/wake.png) and the offset against trim code (doc/trim.png) |
 
 ## 4 Tools
