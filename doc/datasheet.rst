@@ -150,8 +150,11 @@ macro to power-down, and the next rise of EN starts the count again.
 ---------------
 
 The trim DAC injects charge into the first integrator through a capacitive
-divider, in steps of about 0.72 mV referred to the input, up to about
-22 mV in either sign. In production the input is shorted, the ones of
+divider. On the schematic its steps are about 0.72 mV referred to the
+input, up to about 22 mV in either sign. On the extracted first integrator
+the wiring of the drawn DAC couples its bit lines into the divider and the
+summing nodes, its weights are no longer binary, and the trim rows are
+missed until the DAC is drawn again (section 5). In production the input is shorted, the ones of
 DOUT are counted over a window, and a binary search sets the sign and then
 each magnitude bit from the top. The count step of a window of N bits is
 2/N of full scale, so the window must make that step well below one trim
@@ -162,7 +165,7 @@ measured on transistors, and the chosen code is checked on transistors at
 5 Electrical characteristics
 ============================
 
-Each figure comes from the sign-off run named above its table, at the
+Each figure comes from the run named in the first line of its table, at the
 typical corner (tt, 1.8 V, 27 C), the slow and cold corner (ss_cold,
 1.71 V, -40 C) and the fast and hot corner (ff_hot, 1.89 V, 85 C). The
 netlist column says whether a figure comes from the model, the schematic
@@ -221,11 +224,12 @@ sums.
 ========
 
 The first integrator (Cs1 and Ci1 of both sides, the fixed load, OTA1, its
-switches and the trim DAC) is drawn in Magic by layout/int1.tcl. Cs1 and
+switches and the trim DAC) is drawn in Magic by layout/int1.tcl, and every
+modulator bench simulates it extracted from that layout. Cs1 and
 Ci1 form one common-centroid array of 250 fF units inside a ring of
 dummies, the OTA1 input pair is common-centroid between dummies, and its
 cascode and mirror pairs are matched. Its DRC is clean and its LVS matches
-the schematic. The rest of the macro is not drawn yet.
+the schematic. The rest of the macro is not drawn yet. Its area is 0.237 mm2.
 
 .. image:: int1_layout.png
 
