@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER_PORTS := CLK EN GCLK PD PD_B RST RST_B CLAMP SUMRST SUMRST_B DVALID
 
 .PHONY: all deps cells rtl schematic demo test check-scripts signoff precision records crossings \
-        trim_mismatch times layout model_records plots clean
+        trim_mismatch times layout model_records plots datasheet clean
 .DELETE_ON_ERROR:
 
 PACKAGES := tcl tcllib make patch rsync
@@ -142,6 +142,15 @@ plots: all layout
 	signoff sim signoff/onasigma.toml wake trim_sweep --corner tt -j 2 --out $(PLOTS)/runs
 	gnuplot -e "wake='$$(find $(PLOTS)/runs -name wake_waves.dat | head -1)'; \
 	  trim='$$(find $(PLOTS)/runs -name trim_offsets.txt | head -1)'" doc/datasheet_plots.gp
+
+# The datasheet's results tables from the values of the last make test
+datasheet:
+	tclsh scripts/datasheet_table.tcl -values build/signoff/onasigma/spec/values.csv \
+	  -run "make test of $$(git rev-parse --short HEAD)" -out doc/datasheet_results.rst \
+	  signoff/onasigma.limits.toml signoff/onasigma.toml
+	tclsh scripts/datasheet_table.tcl -values build/signoff/int1/spec/values.csv \
+	  -run "make test of $$(git rev-parse --short HEAD)" -out doc/datasheet_int1.rst \
+	  signoff/int1.limits.toml signoff/int1.toml
 
 crossings: all layout
 	signoff sim studies/crossings.toml ota1_loop ota2_loop int1_settle bit_timing wake \

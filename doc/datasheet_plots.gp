@@ -5,7 +5,7 @@
 if (!exists("wake")) wake = "build/plots/wake_waves.dat"
 if (!exists("trim")) trim = "build/plots/trim_offsets.txt"
 
-set terminal pngcairo size 720,480 font "sans,10"
+set terminal pngcairo size 720,480 font "sans,10" noenhanced
 set grid
 
 # ------------------------------------------------------------------------------

@@ -7,7 +7,7 @@ if (!exists("corner"))  corner  = "tt"
 if (!exists("plots"))   plots   = "doc"
 if (!exists("netlist")) netlist = "extracted core"
 
-set terminal pngcairo size 720,420 font "sans,10"
+set terminal pngcairo size 720,420 font "sans,10" noenhanced
 set grid
 set key top right
 

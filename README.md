@@ -32,14 +32,15 @@ INN --1k--+         |  +------------+ v1 |       |  |   +------------+ v2
 
 ## 2 Results
 
-The first integrator is drawn, and every bench that uses it now simulates
-its extracted core (design note 5.9). The column "tt, extracted" gives those
-benches at tt, each from `signoff sim signoff/onasigma.toml BENCH --corner tt`
-on the extracted core. The columns tt, ss_cold and ff_hot give the schematic
-figures of `make times` (run on 2026-12-23), which ran every bench at every
-corner of its rows before layout, with estimated wire loads in place of the
-drawn core. The OTA loop rows do not use int1. Missed rows, and rows that
-depend on the loop model, stand in signoff/pending.
+The datasheet, doc/datasheet.rst, gives the figures of the present design
+in its section 5, each with the run that made it: OTA1 at 180 uA (design
+note 1.9, attempt 6), and the first integrator simulated from its extracted
+layout in every bench that uses it (design note 5.9). The table below gives
+the schematic figures of `make times` (run on 2026-12-23), which ran every
+bench at every corner of its rows before both changes, with estimated wire
+loads in place of the drawn core, except the model and agreement rows,
+which the paragraphs after it describe. Missed rows stand in
+signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -61,8 +62,8 @@ depend on the loop model, stand in signoff/pending.
 | Converting a sine, rms error | at most 1 % | 0.028 % | | |
 | Converting DC, worst error | at most 1 % | 0.073 % | 0.012 % | 0.165 % |
 | Model against transistors, bit mean at half scale | at most 1 % | 0.098 % | 0.244 % | 0.000 % |
-| SNDR at -6 dBFS, 3076 Hz (model) | at least 80 dB | 85.3 dB | 88.0 dB | 85.8 dB |
-| Dynamic range (model) | at least 90 dB | 88.8 dB (printed only) | 90.5 dB (printed only) | 88.0 dB (printed only) |
+| SNDR at -6 dBFS, 3076 Hz (model, OTA1 of attempt 6) | at least 80 dB | 85.3 dB | 88.0 dB | 85.8 dB |
+| Dynamic range (model, OTA1 of attempt 6) | at least 90 dB | 88.8 dB (printed only) | 90.5 dB (printed only) | 88.0 dB (printed only) |
 
 The two model rows come from `signoff sim signoff/onasigma.toml sndr --corner X`.
 That bench simulates the OTA loops, the first-integrator steps and the
@@ -70,6 +71,9 @@ comparator at the corner, reads the capacitor ratios from the netlists, and
 runs the real-number loop model (model/onasigma_model.sv) on those
 parameters, with the static error of OTA1 against v1 traced by the
 first-integrator steps (design note 7.3). The ideal loop gives 88.8 dB.
+With the extracted first integrator the same bench gives 87.0 dB, 76.6 dB
+and 67.3 dB at tt, ss_cold and ff_hot, and the row stands in
+signoff/pending.
 
 The agreement row comes from `signoff sim signoff/onasigma.toml agreement
 --corner X --out build/agree_runs/X`, run once at each corner apart from
@@ -83,9 +87,9 @@ are 0.5 at every corner.
 The first integrator is drawn in Magic (design note 5), and
 signoff/int1.toml judges it alone. Its DRC is clean in Magic and in the
 kit's KLayout deck, LVS matches 286 devices and 39 ports, and on the
-extracted core (`signoff run signoff/int1.toml`) the first-integrator error
-reads 0.847 %, 1.009 % and 0.756 % at tt, ss_cold and ff_hot (limit
-0.1 %). On the extracted core the trim DAC's weights move, because of its
+extracted core (`signoff run signoff/int1.toml` in the clean-clone run of
+this design) the first-integrator error reads 0.203 %, 0.153 % and 0.376 %
+at tt, ss_cold and ff_hot (limit 0.1 %). On the extracted core the trim DAC's weights move, because of its
 wiring in the layout, and the trim step rows miss (design note 5.10).
 
 The offset rows run at the typical process over eight mismatch samples at
