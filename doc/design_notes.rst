@@ -1154,6 +1154,23 @@ tenth of the margin of 0.075 %. That would save 64 of the 344 cycles of
 each session, but it was measured at tt only and drops two of the six
 outputs that the row judges.
 
+2.12 Whole-circuit run shared by convert_dc and agreement
+---------------------------------------------------------
+
+The agreement bench needs the whole circuit from EN at +0.5 of full scale,
+which is convert_dc's high-input run. Both benches now write that run's
+deck alike (convert_run.sp with 321 recorded cycles, in the bench's own
+folder) and run it through bench::shared_ngspice, which keeps the log and
+data of a finished run under build/run_cache. Its key holds the deck with
+the bench's folder taken out, every project file that the deck reads with
+its comment lines left out (the netlist's title names its bench), and the
+compiled sequencer logic, and kit files by name. agreement takes the first
+256 cycles from DVALID of the 322 recorded. The first runs found two keys
+that differed only by the title of the netlist and by the deck's own path,
+which are now left out. A copy of the tt pair's folders gave one key for
+both after that change. Benches that start the run together both simulate
+it, so the saving depends on the order in which signoff starts them.
+
 3 Crossing corners
 ==================
 
