@@ -303,3 +303,17 @@ the same load, which adds about 1400 s to 2100 s before the whole-circuit
 benches are counted. The whole run must be timed again with ``make times``
 on an unloaded machine. Each session of convert_dc took about 1540 s of CPU
 here, against the limit of 900 s for one session.
+
+7 Clean-clone run of the present design
+=======================================
+
+A clean clone of the present design (``git clone``, then ``HOME=$(mktemp
+-d) .ci/run``) was started on this machine at 15:18. Its script tests
+passed, and ``signoff run signoff/int1.toml`` ended in SIGNOFF OPEN with
+DRC clean, LVS matched, the layout fault caught and int1_settling listed
+in signoff/pending. ``signoff run signoff/onasigma.toml`` was still running
+its conversion benches 40 minutes later, when this table was last
+written, so the whole run's CPU and wall time are not measured yet. The
+budget of section 1 is taken as missed on the extracted core until
+``make times`` and a whole clean-clone run show otherwise, and the ci rows
+of signoff/pending say so.
