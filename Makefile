@@ -185,10 +185,16 @@ model_records: all layout
 # Magic at its prompt, so stdin is closed and the GDS is checked.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# int1_merged.spice is the extracted core with the fingers of each device
+# merged into one instance, the netlist that signoff checks and simulates
+# (design note 2.11).
 layout: schematic
-	@rm -f build/layout/int1.gds
+	@rm -f build/layout/int1.gds build/layout/int1_extracted.spice build/layout/int1_merged.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null
 	@test -s build/layout/int1.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/extract.log
+	@test -s build/layout/int1_extracted.spice
+	tclsh scripts/merge_fingers.tcl build/layout/int1_extracted.spice build/layout/int1_merged.spice
 
 # The schematic of int1 for LVS and for its schematic runs: both levels of
 # spice/int1.spice and the leaf cells that it uses. int1_bench.spice holds the
