@@ -122,16 +122,17 @@ xwires  vssa vssd p1 p1b p1d p1db p2 p2b p2d p2db dac1 dac1b dac0 dac0b vcmi vcm
 * CTRL and the OTA1 outputs only hold charge, so the operating point leaves
 * them anywhere. They start near balance, so that two reset cycles settle
 * the CMFB without pumping VCMI and VCMO through Ci. OTA1's inner nets are
-* named xota.ctrl in the schematic and xota_ctrl in the extracted core.
+* named xota.ctrl in the schematic and ctrl in the extracted core, which
+* takes its net names from the layout's labels.
 * signoff renames them in a deck of its own, but the sndr bench runs this
 * deck as it stands, and an .ic on a node that does not exist stops ngspice.
 * Both names of CTRL and of the tail are therefore joined through 1 Ohm to a
 * node of the bench. The name that does not exist is a node of its own, and
 * no current flows in either resistor once the operating point is found.
 Rctrl_schematic xint1.xota.ctrl ota1_ctrl 1
-Rctrl_extracted xint1.xota_ctrl ota1_ctrl 1
+Rctrl_extracted xint1.ctrl ota1_ctrl 1
 Rtail_schematic xint1.xota.tail ota1_tail 1
-Rtail_extracted xint1.xota_tail ota1_tail 1
+Rtail_extracted xint1.tail ota1_tail 1
 .ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(ota1_ctrl)={0.4*vdd}
 
 * ---------------------------------------------------------------- analysis

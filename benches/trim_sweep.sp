@@ -47,14 +47,14 @@ Vtrim5 trim_source5 0 pulse({vdd} 0 {start + segment + 35n}    1n 1n {segment - 
 
 Xfixture reset_source trim_source0 trim_source1 trim_source2 trim_source3 trim_source4
 + trim_source5 v1p v1n trim_fixture
-* CTRL is xota.ctrl in the schematic and xota_ctrl in the extracted core,
+* CTRL is xota.ctrl in the schematic and ctrl in the extracted core,
 * and signoff renames neither inside the fixture. An .ic on a node that does
 * not exist stops ngspice, so both names are joined to one node through 1 Ohm
 * and the .ic is set there. The name that does not exist is a node of its
 * own, and no current flows in either resistor once the operating point is
 * found.
 Rctrl_schematic xfixture.xint1.xota.ctrl ota1_ctrl 1
-Rctrl_extracted xfixture.xint1.xota_ctrl ota1_ctrl 1
+Rctrl_extracted xfixture.xint1.ctrl ota1_ctrl 1
 .ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(ota1_ctrl)={0.4*vdd}
 
 * ---------------------------------------------------------------- measurement

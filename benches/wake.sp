@@ -12,13 +12,13 @@ Xmarks 0 clock_edge_marks
 * The extracted core has no device names, so the tail current is read on a
 * copy of OTA1's tail source. Buffers hold its gate at VBP and its drain at
 * the tail node, so it loads neither, and its own supply stays out of the pin
-* currents. The tail node is xota.tail in the schematic and xota_tail in the
+* currents. The tail node is xota.tail in the schematic and tail in the
 * extracted core, and signoff renames neither below the top level, so both
 * names are joined to the sense node. The one that does not exist is a node
 * of its own with no other element, so no current flows in either resistor.
 .include ../build/schematic/ota1_tail.spice
 Rtail1_schematic xdut.xint1.xota.tail tail1_sense 1
-Rtail1_extracted xdut.xint1.xota_tail tail1_sense 1
+Rtail1_extracted xdut.xint1.tail tail1_sense 1
 Vtail1 tail1_supply 0 {vdd}
 Egate1 tail1_gate  0 xdut.vbp 0 1
 Etail1 tail1_drain 0 tail1_sense 0 1

@@ -766,6 +766,17 @@ foreach net {VSSA SHIELD} {
         [expr {$rows_top + $wire_width}]
 }
 
+# Internal nets named on each lane, so that the extracted netlist keeps the
+# names that the benches probe (TAIL, CTRL) and its couplings can be read
+foreach key [lsort [array names lane]] {
+    set net [lane_net $key]
+    if {$net in $ports || $net in {VSSA SHIELD SUMP SUMN}} continue
+    set x0 [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.1}]
+    box values {*}[um $x0 $lane($key) [expr {$x0 + $wire_width}] \
+        [expr {$lane($key) + $wire_width}]]
+    label $net FreeSans 0.2um 0 0 0 c metal3
+}
+
 # Ports in the order of the subcircuit, and the summing nodes for probes
 set index 0
 foreach net [concat $ports SUMP SUMN] {
