@@ -15,13 +15,10 @@ source [file join $bench_folder sndr.tcl]
 set cycles   256
 set input_dc 0.5
 
-# convert_run.sp keeps @RECORD@ + 1 cycles from DVALID. The run is
-# convert_dc's high-input run, which is longer than the bench needs.
-set shared_record 321
-
-# Half scale on the differential input, the high level of convert_dc
-set source_p {{0.5*vdd + 0.25*vdd}}
-set source_n {{0.5*vdd - 0.25*vdd}}
+# The run is convert_dc's high-input run, which keeps more cycles from
+# DVALID than the bench needs.
+source [file join $bench_folder convert_settings.tcl]
+lassign [dict get $sources dc high] source_p source_n
 
 # Seeds of the model's noise. A draw near a comparator tie can move one
 # seed's mean by a count of 2/256, so the model's mean is taken over all.
@@ -37,7 +34,7 @@ for {set seed 1} {$seed <= 16} {incr seed} {
 # The high-input run of convert_dc, deck for deck and in a folder laid out
 # alike, so that the two benches share one simulation at a corner
 proc transistor_deck {folder} {
-    global bench_folder root shared_record source_p source_n
+    global bench_folder root record source_p source_n
 
     # The event-driven sequencer names its compiled logic from the root
     set sequencer [file join $folder sequencer_cosim.spice]
@@ -46,7 +43,7 @@ proc transistor_deck {folder} {
 
     bench::fill [bench::read_file [file join $bench_folder convert_run.sp]] [list \
         @HEADER@ [bench::environment SIGNOFF_HEADER] @NETLIST@ [bench::environment SIGNOFF_NETLIST] \
-        @ROOT@ $root @SEQUENCER@ $sequencer @RECORD@ $shared_record \
+        @ROOT@ $root @SEQUENCER@ $sequencer @RECORD@ $record \
         @SOURCE_P@ $source_p @SOURCE_N@ $source_n @DATA@ [file join $folder convert_high.dat]]
 }
 
@@ -119,17 +116,7 @@ command_line::main {
 
     # Capacitor ratios
     set mim [mim_process]
-    set cs1 [pair int1.spice int1_network TOPP BOTP TOPN BOTN]
-    set ci1 [pair int1.spice int1_network SUMP V1P SUMN V1N]
-    set cs2 [pair int2.spice int2_network TOPSP BOTSP TOPSN BOTSN]
-    set cf2 [pair int2.spice int2_network TOPFP BOTFP TOPFN BOTFN]
-    set ci2 [pair int2.spice int2_network SUMP V2P SUMN V2N]
-    set ca  [pair adder.spice adder QP BOTAP QN BOTAN]
-    set cb  [pair adder.spice adder QP BOTBP QN BOTBN]
-    set a1 [expr {$cs1 / $ci1}]
-    set a2 [expr {$cs2 / $ci2}]
-    set f2 [expr {$cf2 / $ci2}]
-    set k  [expr {$ca / $cb}]
+    dict with [capacitor_ratios] {}
 
     # OTA loops
     # The charge-error table (int1_settle) and the comparator offset are left
@@ -206,7 +193,7 @@ command_line::main {
         lappend printed ${name}_cpu_s %.1f $seconds
     }
     lappend printed \
-        transistor_cpu_per_cycle_s %.3f [expr {[dict get $cpu transistors] / (23.0 + $shared_record)}] \
+        transistor_cpu_per_cycle_s %.3f [expr {[dict get $cpu transistors] / (23.0 + $record)}] \
         shared_run               %d   $::shared_run \
         cpu_s %.1f [tcl::mathop::+ {*}[dict values $cpu]]
     puts $noise_note

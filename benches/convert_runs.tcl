@@ -19,21 +19,7 @@ source [file join $root scripts command_bench.tcl]
 
 set usage "convert_runs.tcl -mode dc|sine"
 
-# Paired cycles from DVALID in each run: 64 settling and 256 measured for a
-# DC level, 320 for half a period of 5 kHz at 3.2 MHz, and one spare.
-set record 321
-
-# Input sources of each run, 1 kOhm per side behind them
-set sources {
-    dc {
-        low  {{{0.5*vdd - 0.25*vdd}} {{0.5*vdd + 0.25*vdd}}}
-        high {{{0.5*vdd + 0.25*vdd}} {{0.5*vdd - 0.25*vdd}}}
-    }
-    sine {
-        first  {{sin({vdd/2} {vdd/4} 5k 0 0 0)}   {sin({vdd/2} {-vdd/4} 5k 0 0 0)}}
-        second {{sin({vdd/2} {vdd/4} 5k 0 0 180)} {sin({vdd/2} {-vdd/4} 5k 0 0 180)}}
-    }
-}
+source [file join $bench_folder convert_settings.tcl]
 
 # Cycles that each mode must find in the records
 set needed {dc {dc_cycles 256} sine {sine_cycles 640}}

@@ -190,6 +190,19 @@ proc pair {file subcircuit top_p bottom_p top_n bottom_n} {
            + [capacitance $file $subcircuit $top_n $bottom_n]) / 2.0}
 }
 
+# Capacitances of the loop (each the mean of its two sides) and their ratios
+proc capacitor_ratios {} {
+    set cs1 [pair int1.spice int1_network TOPP BOTP TOPN BOTN]
+    set ci1 [pair int1.spice int1_network SUMP V1P SUMN V1N]
+    set cs2 [pair int2.spice int2_network TOPSP BOTSP TOPSN BOTSN]
+    set cf2 [pair int2.spice int2_network TOPFP BOTFP TOPFN BOTFN]
+    set ci2 [pair int2.spice int2_network SUMP V2P SUMN V2N]
+    set ca  [pair adder.spice adder QP BOTAP QN BOTAN]
+    set cb  [pair adder.spice adder QP BOTBP QN BOTBN]
+    dict create cs1 $cs1 ci1 $ci1 cs2 $cs2 cf2 $cf2 ci2 $ci2 ca $ca cb $cb \
+        a1 [expr {$cs1 / $ci1}] a2 [expr {$cs2 / $ci2}] f2 [expr {$cf2 / $ci2}] k [expr {$ca / $cb}]
+}
+
 # ------------------------------------------------------------------------------
 #  Charge-error table
 # ------------------------------------------------------------------------------
@@ -322,17 +335,7 @@ command_line::main {
 
     # Capacitor ratios
     set mim [mim_process]
-    set cs1 [pair int1.spice int1_network TOPP BOTP TOPN BOTN]
-    set ci1 [pair int1.spice int1_network SUMP V1P SUMN V1N]
-    set cs2 [pair int2.spice int2_network TOPSP BOTSP TOPSN BOTSN]
-    set cf2 [pair int2.spice int2_network TOPFP BOTFP TOPFN BOTFN]
-    set ci2 [pair int2.spice int2_network SUMP V2P SUMN V2N]
-    set ca  [pair adder.spice adder QP BOTAP QN BOTAN]
-    set cb  [pair adder.spice adder QP BOTBP QN BOTBN]
-    set a1 [expr {$cs1 / $ci1}]
-    set a2 [expr {$cs2 / $ci2}]
-    set f2 [expr {$cf2 / $ci2}]
-    set k  [expr {$ca / $cb}]
+    dict with [capacitor_ratios] {}
 
     # Block benches
     set ota1 [run_deck ota1_loop [loop_deck ota1_loop 1]]
