@@ -116,7 +116,8 @@ command_line::main {
 
     # Capacitor ratios
     set mim [mim_process]
-    dict with [capacitor_ratios] {}
+    set ratios [capacitor_ratios]
+    dict with ratios {}
 
     # OTA loops
     # The charge-error table (int1_settle) and the comparator offset are left

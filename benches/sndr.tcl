@@ -335,7 +335,8 @@ command_line::main {
 
     # Capacitor ratios
     set mim [mim_process]
-    dict with [capacitor_ratios] {}
+    set ratios [capacitor_ratios]
+    dict with ratios {}
 
     # Block benches
     set ota1 [run_deck ota1_loop [loop_deck ota1_loop 1]]

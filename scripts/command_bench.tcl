@@ -157,8 +157,8 @@ proc ::bench::deck_sources {path {seen {}}} {
 # out, every project file that it reads without its comment lines (the
 # netlist's title names its bench) and the compiled sequencer logic,
 # so that any change of the circuit or the run gives a new key. The first
-# bench to finish keeps its files under build/run_cache by the rename of a
-# whole folder, and benches that start together each simulate.
+# bench to start simulates, and keeps its files under build/run_cache by the
+# rename of a whole folder.
 proc ::bench::shared_ngspice {root folder deck outputs} {
     set text [string map [list $folder @FOLDER@] [read_file [file join $folder $deck]]]
     set digests {}
@@ -186,6 +186,25 @@ proc ::bench::shared_ngspice {root folder deck outputs} {
     file delete $key_path
     set cache [file join $root build run_cache $key]
     set log [file rootname $deck].log
+    file mkdir [file dirname $cache]
+
+    # A bench that finds the same run going in another bench waits for it
+    # rather than simulate it twice. The lock names the running bench's
+    # process, and a lock whose process has gone is taken over.
+    set lock $cache.running
+    while {![file isdirectory $cache]} {
+        if {![catch {open $lock {WRONLY CREAT EXCL}} channel]} {
+            puts $channel [pid]
+            close $channel
+            break
+        }
+        set owner [string trim [read_file $lock]]
+        if {$owner ne "" && ![file exists /proc/$owner]} {
+            file delete -force $lock
+            continue
+        }
+        after 5000
+    }
 
     if {[file isdirectory $cache]} {
         foreach path [concat [list [file join $folder $log]] $outputs] {
@@ -194,14 +213,18 @@ proc ::bench::shared_ngspice {root folder deck outputs} {
         return [list [read_file [file join $folder $log]] 1]
     }
 
-    set result [ngspice $folder $deck]
-    set staging $cache.[pid]
-    file mkdir $staging
-    foreach path [concat [list [file join $folder $log]] $outputs] {
-        file copy -force $path [file join $staging [file tail $path]]
-    }
-    if {[catch {file rename $staging $cache}]} {
-        file delete -force $staging
+    try {
+        set result [ngspice $folder $deck]
+        set staging $cache.[pid]
+        file mkdir $staging
+        foreach path [concat [list [file join $folder $log]] $outputs] {
+            file copy -force $path [file join $staging [file tail $path]]
+        }
+        if {[catch {file rename $staging $cache}]} {
+            file delete -force $staging
+        }
+    } finally {
+        file delete -force $lock
     }
     return [list $result 0]
 }
