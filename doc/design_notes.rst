@@ -1129,7 +1129,8 @@ loaded machine. Each point prints shared_27c.
 The extracted core costs 1.6 to 1.9 times the CPU of the schematic in the
 first-integrator benches (design note 5.9), and most of it is the
 evaluation of its 312 transistors, one for each finger. Two savings were
-measured on the tt runs of note 5.9 and are not in use.
+measured on the tt runs of note 5.9. The first is now in use, and the
+second is not.
 
 A copy of the extracted int1_settle run deck with the parallel fingers of
 each device merged into one instance (same nets, model, w and l, with
@@ -1143,6 +1144,26 @@ the kit's models draw one offset for each instance and scale it by
 1/sqrt(w l mult), so the offset rows of trim_search would move by a new
 draw of their samples. signoff takes such a netlist through the cell's
 ``extracted`` key.
+
+The first clean-clone run on the extracted core cost 8.4 CPU-hours and
+stopped convert_dc and convert_sine at their time limits, so the merged
+netlist is now the one that every bench simulates. ``make layout`` draws
+the core, extracts it flat with Magic (layout/extract.tcl, capacitance
+only, as signoff's own extraction), and scripts/merge_fingers.tcl merges the
+fingers, keeping the shorted dummies as merged devices. signoff/int1.toml
+and signoff/onasigma.toml name the result in the ``extracted`` key of int1,
+and signoff's LVS and its capacitance check pass on it (286 devices and 39
+ports, 9411 fF of wiring). The netlist holds 168 transistors against 416
+fingers. The layout names every internal lane with a label, so that the
+extracted nets keep the names that the benches probe (TAIL, CTRL).
+
+A whole-circuit copy of convert_dc's low-input deck at tt, cut to 40
+cycles from DVALID and run alone, took 163.5 s of CPU as extracted and
+101.3 s merged, and the two gave the same 41 bits. At corners the merge
+is exact: the wake run at ss_cold read the same figures as the clean-clone
+run to four digits (``signoff sim signoff/onasigma.toml wake --corner
+ss_cold``), and int1_settle at tt read 0.2032 % as before. Over mismatch
+the offset rows of trim_search now see another draw of each sample.
 
 convert_dc judges each DC level by the worst output of a sinc3 filter
 (decimation 32) over 256 cycles after 64 cycles of settling, which gives
@@ -1168,8 +1189,23 @@ compiled sequencer logic, and kit files by name. agreement takes the first
 256 cycles from DVALID of the 322 recorded. The first runs found two keys
 that differed only by the title of the netlist and by the deck's own path,
 which are now left out. A copy of the tt pair's folders gave one key for
-both after that change. Benches that start the run together both simulate
-it, so the saving depends on the order in which signoff starts them.
+both after that change.
+
+Benches that started the run together each simulated it at first. The
+bench that starts the run now holds a lock file beside the cache folder
+with its process number, and a bench that finds the lock waits for the
+cache folder. A lock whose process has gone is taken over, so a bench that
+signoff stops for its time does not hold the other. A test with a
+three-second deck in two folders, the second started 0.5 s after the
+first, read the second as shared, and with the first process killed the
+second took over and simulated. Both benches also take the record length
+and the input sources from benches/convert_settings.tcl, so that their
+decks cannot drift apart.
+
+The first clean-clone run on the extracted core found agreement without
+int1 in its cell list, so its deck named a subcircuit that its cells file
+did not hold, and ngspice stopped at every corner. int1 is now the first of
+its cells, as in convert_dc, so that both cells files are alike.
 
 3 Crossing corners
 ==================
