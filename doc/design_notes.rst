@@ -2037,6 +2037,109 @@ the extracted core.
    * - CPLN to BOTP4
      - 2.99
 
+5.11 Trim DAC drawn again
+-------------------------
+
+The weights of note 5.10 came from the trim DAC's wiring. Each side's bit
+lines, DIV and CPL shared two channels, so DIVP ran beside BOTP0 over the
+whole width of the capacitor row, and the P-side and N-side capacitor rows
+shared the channel between them. The trim spines stood at a pitch of 1 um
+right of the rows, DIVP, DIVN, CPLP and CPLN among the bit lines. A bit
+line beside DIV adds to its own bit's weight, and one beside CPL or a
+summing node adds its full swing to the charge, about two trim steps for
+every femtofarad.
+
+Each side is now a stack of its own rows, and the logic row is shared, as
+given in the following table. The bit lines use only the two channels below
+the units, and DIV and CPL only the two above them, with the summing node.
+DIV, CPL and the summing nodes run between VSSA shield lanes, as SUMP and
+SUMN do (note 5.6). The trim DAC's spines stand left of its rows, DIV and
+CPL innermost, so no lane of a bit line or enable crosses a DIV, CPL or
+summing-node lane. The devices, their sizes and their instance names are
+unchanged, and the trim nets are labelled, so the extracted netlist names
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Trim DAC devices
+     - Width (um)
+   * - 1
+     - sign, phase and enable logic, bit inverters
+     - 105.7
+   * - 2, 6
+     - P-side and N-side bit switches
+     - 74.9
+   * - 3, 7
+     - 31 units of 2 um
+     - 179.7
+   * - 4, 8
+     - coupling capacitor of 2.4 um and divider reset
+     - 8.1
+   * - 5, 9
+     - coupling switches
+     - 13.4
+
+The core now measures 563.1 um by 527.9 um (0.297 mm2, against 0.237 mm2).
+In build/layout/int1_merged.spice the only wiring from a bit line to DIV
+is 0.657 fF a unit (0.657 fF to 10.24 fF from bit 0 to bit 4 on each
+side), which follows the binary sizes. DIV has 34.3 fF to VSSA and CPL
+has 2.37 fF to its summing node, and both only scale the weights. No bit
+line, enable or logic net couples to CPL or to a summing node, and no
+P-side trim net couples to an N-side one except the driven pairs ENPB to
+ENNB (8.51 fF) and BOTP4 to ENNB (2.38 fF).
+
+The open-loop benches set CMFB control of OTA1 through xota_ctrl. The
+merged netlist of 2.11 keeps Magic's node names, so that node was missing
+and its .ic node floated, and trim_sweep stopped with a singular matrix
+at the first timepoint, on the core of 5.10 as well. The CTRL lane is now
+labelled xota_ctrl.
+
+The figures of the following table come from ``signoff sim
+signoff/onasigma.toml trim_sweep --corner CORNER --out
+build/trimwork/CORNER`` on the extracted core. ``signoff run
+signoff/int1.toml --only lvs,drc,pex`` passes, and the DRC count of
+int1.tcl is 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Smallest step (trim_monotonic, at least 0)
+     - 0.658
+     - 0.643
+     - 0.634
+   * - Largest step (trim_step, at most 1)
+     - 0.668
+     - 0.684
+     - 0.676
+   * - Trim range, positive
+     - 20.53
+     - 20.94
+     - 19.96
+   * - Trim range, negative
+     - 20.44
+     - 20.80
+     - 19.93
+   * - Code 0
+     - 0.104
+     - 0.055
+     - 0.162
+   * - Weight of bit 4, positive and negative
+     - 10.60, 10.55
+     - 10.79, 10.74
+     - 10.32, 10.29
+
+The weights are about 9 % under those of the schematic (0.714 mV to
+0.732 mV a step at tt), because of the shield capacitance on DIV. The
+waveforms of a copy of the tt deck cut to four segments show DIVN
+stepping by about 50 mV a cycle at code +1 while DIVP stays at 0 V, and
+the summing nodes back at VCMI within about 60 ns of each step.
+
 6 Wake-up sequencer
 ===================
 

@@ -461,39 +461,44 @@ foreach {instance nets} {
 } {
     lappend row [mos trim_$instance $trim_pfet_narrow $nets]
 }
-
-# Coupling switches of each side
-foreach side {P N} {
-    lappend row [mos trim_div$side    $trim_nfet [list DIV$side P1 VSSA VSSA]]
-    lappend row [mos trim_cpl${side}1 $trim_nfet [list CPL$side P1 VCMI VSSA]]
-    lappend row [mos trim_cpl${side}2 $trim_pfet [list VCMI P1B CPL$side VDDA]]
-    lappend row [mos trim_sum${side}1 $trim_nfet [list CPL$side P2 SUM$side VSSA]]
-    lappend row [mos trim_sum${side}2 $trim_pfet [list SUM$side P2B CPL$side VDDA]]
-}
 add_row trim $row
 
-# Bit switches: VREFP through two pfets, VREFN through two nfets
-set row {}
+# Each side stacks its bit switches, binary units, coupling capacitor with
+# the divider reset, and coupling switches, so that the bit lines keep to the
+# two channels below the units and DIV and CPL to the two above them. A bit
+# line beside DIV adds to its own weight, and one beside CPL or the summing
+# node injects its full swing, about two trim steps for every femtofarad.
 foreach side {P N} {
     set enable [expr {$side eq "P" ? "ENPB" : "ENNB"}]
+
+    # bit switches: VREFP through two pfets, VREFN through two nfets
+    set row {}
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend row [mos trim_up$side${bit}_1 $trim_pfet [list VREFP TRIMB$bit UP$side$bit VREFP]]
         lappend row [mos trim_up$side${bit}_2 $trim_pfet [list UP$side$bit $enable BOT$side$bit VREFP]]
         lappend row [mos trim_dn$side${bit}_1 $trim_nfet [list BOT$side$bit TRIMB$bit VREFN VREFN]]
         lappend row [mos trim_dn$side${bit}_2 $trim_nfet [list BOT$side$bit $enable VREFN VREFN]]
     }
-}
-add_row trim $row
+    add_row trim $row
 
-# Binary-weighted capacitors, one row a side
-foreach side {P N} {
-    set row [list [mim trim_C${side}CPL $trim_coupling $trim_coupling [list CPL$side DIV$side]]]
+    # binary units
+    set row {}
     for {set bit 0} {$bit < 5} {incr bit} {
         for {set unit 0} {$unit < (1 << $bit)} {incr unit} {
             lappend row [mim trim_C$side${bit}_$unit $trim_unit $trim_unit [list DIV$side BOT$side$bit]]
         }
     }
     add_row trim $row
+
+    # coupling capacitor and divider reset
+    add_row trim [list [mim trim_C${side}CPL $trim_coupling $trim_coupling [list CPL$side DIV$side]] \
+                       [mos trim_div$side $trim_nfet [list DIV$side P1 VSSA VSSA]]]
+
+    # coupling switches
+    add_row trim [list [mos trim_cpl${side}1 $trim_nfet [list CPL$side P1 VCMI VSSA]] \
+                       [mos trim_cpl${side}2 $trim_pfet [list VCMI P1B CPL$side VDDA]] \
+                       [mos trim_sum${side}1 $trim_nfet [list CPL$side P2 SUM$side VSSA]] \
+                       [mos trim_sum${side}2 $trim_pfet [list SUM$side P2B CPL$side VDDA]]]
 }
 
 # ==============================================================================
@@ -594,12 +599,12 @@ proc row_nets {row direction} {
     return [lsort -unique $nets]
 }
 
-# Summing-node and top-plate lanes come first, between two VSSA shield
-# lanes and a free lane either side (-), for the same reason as in the
-# array. The other lanes follow with the P-side nets apart from the N-side
-# ones.
+# Summing-node, top-plate and trim divider lanes come first, between two
+# VSSA shield lanes and a free lane either side (-), for the same reason as
+# in the array. The other lanes follow with the P-side nets apart from the
+# N-side ones.
 proc lane_order {nets} {
-    set sensitive {SUMP TOPP TOPN SUMN}
+    set sensitive {SUMP TOPP TOPN SUMN CPLP DIVP CPLN DIVN}
     set first  [lmap net $sensitive {if {$net ni $nets} continue; set net}]
     set others {}
     foreach pattern {*P * *N} {
@@ -717,8 +722,23 @@ foreach block [lsort -unique $row_blocks] {
 }
 foreach entry $local_nets {
     lassign $entry net block
+    if {$block eq "trim"} continue
     set spine_x($net) $block_x($block)
     set block_x($block) [expr {$block_x($block) + $wire_pitch}]
+}
+
+# The trim DAC's spines stand left of its rows, DIV and CPL innermost, so
+# that no bit line or enable crosses a DIV, CPL or summing-node lane on its
+# way to a spine.
+set x [expr {-$spine_margin - $wire_width}]
+foreach pass {divider other} {
+    foreach entry $local_nets {
+        lassign $entry net block
+        if {$block ne "trim"} continue
+        if {($pass eq "divider") != [regexp {^(DIV|CPL)[PN]$} $net]} continue
+        set spine_x($net) $x
+        set x [expr {$x - $wire_pitch}]
+    }
 }
 
 set block_rights [lmap {block right} [array get block_x] {set right}]
@@ -756,6 +776,25 @@ foreach net [lsort [array names spine_x]] {
     set spine_top($net) [expr {[tcl::mathfunc::max {*}$ys] + $wire_width}]
     paint_box metal4 $xs [tcl::mathfunc::min {*}$ys] [expr {$xs + $wire_width}] $spine_top($net)
 }
+
+# Names for the extracted netlist, on a net's first lane
+proc label_lane {net name} {
+    global keys_of reach lane wire_width
+    set key [lindex $keys_of($net) 0]
+    set xs [expr {[tcl::mathfunc::min {*}$reach($key)] + 0.1}]
+    box values {*}[um $xs $lane($key) [expr {$xs + $wire_width}] [expr {$lane($key) + $wire_width}]]
+    label $name FreeSans 0.4um 0 0 0 c metal3
+}
+
+foreach entry $local_nets {
+    lassign $entry net block
+    if {$block eq "trim"} {label_lane $net $net}
+}
+
+# The open-loop benches set OTA1's CMFB control through xota_ctrl, its name
+# in the extracted core. The merged netlist keeps Magic's names, so without
+# this label the node of the bench's .ic floats and the transient stops.
+label_lane CTRL xota_ctrl
 
 # SHIELD joins VSSA above the rows
 set x0 [expr {min($spine_x(VSSA), $spine_x(SHIELD))}]
