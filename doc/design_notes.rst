@@ -2126,11 +2126,9 @@ line, enable or logic net couples to CPL or to a summing node, and no
 P-side trim net couples to an N-side one except the driven pairs ENPB to
 ENNB (8.51 fF) and BOTP4 to ENNB (2.38 fF).
 
-The open-loop benches set CMFB control of OTA1 through xota_ctrl. The
-merged netlist of 2.11 keeps Magic's node names, so that node was missing
-and its .ic node floated, and trim_sweep stopped with a singular matrix
-at the first timepoint, on the core of 5.10 as well. The CTRL lane is now
-labelled xota_ctrl.
+The redraw was measured with the CTRL lane labelled xota_ctrl, the name
+that the benches used before every lane was labelled with its own net name
+(2.11). The benches now join ctrl, and the layout has one label a lane.
 
 The figures of the following table come from ``signoff sim
 signoff/onasigma.toml trim_sweep --corner CORNER --out

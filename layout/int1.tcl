@@ -777,25 +777,6 @@ foreach net [lsort [array names spine_x]] {
     paint_box metal4 $xs [tcl::mathfunc::min {*}$ys] [expr {$xs + $wire_width}] $spine_top($net)
 }
 
-# Names for the extracted netlist, on a net's first lane
-proc label_lane {net name} {
-    global keys_of reach lane wire_width
-    set key [lindex $keys_of($net) 0]
-    set xs [expr {[tcl::mathfunc::min {*}$reach($key)] + 0.1}]
-    box values {*}[um $xs $lane($key) [expr {$xs + $wire_width}] [expr {$lane($key) + $wire_width}]]
-    label $name FreeSans 0.4um 0 0 0 c metal3
-}
-
-foreach entry $local_nets {
-    lassign $entry net block
-    if {$block eq "trim"} {label_lane $net $net}
-}
-
-# The open-loop benches set OTA1's CMFB control through xota_ctrl, its name
-# in the extracted core. The merged netlist keeps Magic's names, so without
-# this label the node of the bench's .ic floats and the transient stops.
-label_lane CTRL xota_ctrl
-
 # SHIELD joins VSSA above the rows
 set x0 [expr {min($spine_x(VSSA), $spine_x(SHIELD))}]
 set x1 [expr {max($spine_x(VSSA), $spine_x(SHIELD)) + $wire_width}]
