@@ -27,8 +27,10 @@
 * from its default of 1e-3. abstol is raised, because at ss_cold the default held
 * Newton for 15 iterations a timepoint on picoampere currents, which carry
 * no charge that matters here. Design note 2.7 gives the run with every
-* tolerance below tightened tenfold.
-.option klu reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-14
+* tolerance below tightened tenfold. Gear integration, because on the
+* extracted core the trapezoidal rule stopped at tt with a timestep too small
+* on the input node (design note 5.12).
+.option klu reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-14 method=gear
 
 * ---------------------------------------------------------------- codes
 *   segment  0   1   2   3   4   5   6   7   8   9   10   11
