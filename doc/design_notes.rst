@@ -2174,6 +2174,27 @@ waveforms of a copy of the tt deck cut to four segments show DIVN
 stepping by about 50 mV a cycle at code +1 while DIVP stays at 0 V, and
 the summing nodes back at VCMI within about 60 ns of each step.
 
+5.12 Trim benches on the merged core
+------------------------------------
+
+With every lane labelled (2.11), trim_sweep at tt stopped at 25.4 us with
+a timestep too small on the fixture's input node, where the run of 5.11
+with one label had passed. Only the order of the nodes differs, so the
+trapezoidal rule was at the edge of failing before. Two copies of the run
+deck completed. With ``xmu=0.3`` the smallest and largest steps read
+0.6578 mV and 0.6674 mV in 514 s of CPU, and with ``method=gear`` 0.6584 mV
+and 0.6652 mV in 456 s, against 0.658 mV and 0.668 mV in the run of 5.11.
+trim_sweep now integrates with Gear. The change of 0.003 mV is a small
+part of the margins of 0.34 mV and 0.66 mV.
+
+trim_search at tt on the merged core (``signoff sim signoff/onasigma.toml
+trim_search --corner tt``) chose codes that left at most 0.695 mV of
+offset over its 24 points (sample 1 at 85 C), against the 1.5 mV of
+offset_trimmed. The stretch bar of 0.5 mV is missed at five points, by
+samples 1 and 5 at -40 C and 27 C and by sample 1 at 85 C. The draws
+differ from those of the schematic, because each merged device draws one
+offset (2.11). The bench took 1659 s of CPU.
+
 6 Wake-up sequencer
 ===================
 
