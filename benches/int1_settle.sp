@@ -32,7 +32,7 @@ Vvalid  valid   0       {vdd}
 xclock  ck      vddd    vssd    clock_driver
 xclkgen vddd vssd ck p1 p1b p1d p1db p2 p2b p2d p2db clkgen
 xref    ibias   vdda    vssa    ibias_source
-xbias   vdda vssa ibias pd pdb vbp vcp vcn vbn vcmi vcmo bias
+xbias   vdda vssa ibias pd pdb vbp vcp vcn vbn vcmi vcmo 0 vdda bias
 
 * ---------------------------------------------------------------- input
 * Cycle k samples u(k) in its phase 1 and integrates with bit y(k) in its

@@ -38,7 +38,7 @@ Rinp    vin     inp     1k
 Rinn    vin     inn     1k
 
 xref    ibias   vdda    vssa    ibias_source
-xbias   vdda vssa ibias pd pdb vbp vcp vcn vbn vcmi vcmo bias
+xbias   vdda vssa ibias pd pdb vbp vcp vcn vbn vcmi vcmo 0 vdda bias
 
 * ---------------------------------------------------------------- OTA1 and its integrator
 Vprobe  vdda    vdda_ota 0

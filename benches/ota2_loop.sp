@@ -34,7 +34,7 @@ Vpdb    pdb     0       {vdd}
 
 * ---------------------------------------------------------------- bias
 xref    ibias   vdda    vssa    ibias_source
-xbias   vdda vssa ibias pd pdb vbp vcp vcn vbn vcmi vcmo bias
+xbias   vdda vssa ibias pd pdb vbp vcp vcn vbn vcmi vcmo 0 vdda bias
 
 * ---------------------------------------------------------------- OTA2 and its integrator
 Vprobe  vdda    vdda_ota 0

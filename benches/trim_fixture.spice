@@ -24,7 +24,7 @@ Rinn  mid   inn 1k
 
 * ---------------------------------------------------------------- bias and clock
 Xreference ibias vdda vssa ibias_source
-Xbias   vdda vssa ibias vssd vddd vbp vcp vcn vbn vcmi vcmo bias
+Xbias   vdda vssa ibias vssd vddd vbp vcp vcn vbn vcmi vcmo vssd vddd bias
 Xclock  ck vddd vssd clock_driver
 Xclkgen vddd vssd ck p1 p1b p1d p1db p2 p2b p2d p2db clkgen
 

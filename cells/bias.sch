@@ -201,3 +201,40 @@ C {lab_pin.sym} 1580 1590 0 0 {name=l106 lab=PD}
 C {lab_pin.sym} 1620 1620 0 0 {name=l107 lab=VSSA}
 C {lab_pin.sym} 1620 1590 0 0 {name=l108 lab=VSSA}
 T {clamps hold every line at its off rail in power-down, minimum size} 1970 730 0 0 0.2 0.2 {}
+C {ipin.sym} -200 280 0 0 {name=p12 lab=RST}
+C {ipin.sym} -200 320 0 0 {name=p13 lab=RSTB}
+T {wake-up string} 2800 -300 0 0 0.3 0.3 {}
+T {------------------------------------------} 2800 -280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -160 0 0 {name=M24 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -190 0 0 {name=l301 lab=VDDA}
+C {lab_pin.sym} 2780 -160 0 0 {name=l302 lab=PD}
+C {lab_pin.sym} 2820 -130 0 0 {name=l303 lab=WTOP1}
+C {lab_pin.sym} 2820 -160 0 0 {name=l304 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 20 0 0 {name=M25 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -10 0 0 {name=l305 lab=WTOP1}
+C {lab_pin.sym} 2780 20 0 0 {name=l306 lab=RSTB}
+C {lab_pin.sym} 2820 50 0 0 {name=l307 lab=WTOP}
+C {lab_pin.sym} 2820 20 0 0 {name=l308 lab=VDDA}
+T {on from EN to DVALID, 20 kohm onto VCMI} 2870 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2800 200 0 0 {name=R7 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 170 0 0 {name=l309 lab=WTOP}
+C {lab_pin.sym} 2800 230 0 0 {name=l310 lab=WMID}
+C {lab_pin.sym} 2780 200 0 0 {name=l311 lab=VSSA}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2800 380 0 0 {name=R8 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 350 0 0 {name=l312 lab=WMID}
+C {lab_pin.sym} 2800 410 0 0 {name=l313 lab=VCMI}
+C {lab_pin.sym} 2780 380 0 0 {name=l314 lab=VSSA}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2800 560 0 0 {name=R9 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 530 0 0 {name=l315 lab=VCMI}
+C {lab_pin.sym} 2800 590 0 0 {name=l316 lab=WBOT}
+C {lab_pin.sym} 2780 560 0 0 {name=l317 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 740 0 0 {name=M26 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 710 0 0 {name=l318 lab=WBOT}
+C {lab_pin.sym} 2780 740 0 0 {name=l319 lab=RST}
+C {lab_pin.sym} 2820 770 0 0 {name=l320 lab=WBOT1}
+C {lab_pin.sym} 2820 740 0 0 {name=l321 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 920 0 0 {name=M27 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 890 0 0 {name=l322 lab=WBOT1}
+C {lab_pin.sym} 2780 920 0 0 {name=l323 lab=PDB}
+C {lab_pin.sym} 2820 950 0 0 {name=l324 lab=VSSA}
+C {lab_pin.sym} 2820 920 0 0 {name=l325 lab=VSSA}

@@ -14,7 +14,7 @@
 * ---------------------------------------------------------------- control
 * Each bench includes the sequencer netlist that it needs.
 Xsequencer CLK EN GCLK PD PDB RST RSTB CLAMP SUMRST SUMRSTB DVALID VDDD VSSD sequencer
-Xbias      VDDA VSSA IBIAS PD PDB VBP VCP VCN VBN VCMI VCMO bias
+Xbias      VDDA VSSA IBIAS PD PDB VBP VCP VCN VBN VCMI VCMO RST RSTB bias
 Xclkgen    VDDD VSSD GCLK P1 P1B P1D P1DB P2 P2B P2D P2DB clkgen
 
 * ---------------------------------------------------------------- loop filter
