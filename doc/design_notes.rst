@@ -820,6 +820,158 @@ the clamps.
      - bit_timing, tt, ss_cold, ff_hot
      - 7.28, 10.88, 5.36 ns
 
+1.12 Wake-up on the extracted core
+----------------------------------
+
+With the drawn first integrator, wake missed three rows at ss_cold, while the
+schematic passed them. The table gives one run of
+``signoff sim signoff/onasigma.toml wake --corner ss_cold``, with and
+without ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - schematic
+     - extracted
+   * - OTA1 common-mode error (mV)
+     - 1.59
+     - 25.47
+   * - OTA2 common-mode error (mV)
+     - 1.21
+     - 23.36
+   * - Bias error (%)
+     - 0.19
+     - 0.70
+   * - Bias start-up (us)
+     - 5.05
+     - 6.84
+   * - Lowest int1 summing node, EN to DVALID (V)
+     - -0.052
+     - -0.088
+
+The extracted core adds about 46 fF to VSSA, 39 fF to VBN and 32 fF to each
+of CSN and DCN on the CTRL node of OTA1. While the phase clock is held in
+phase 2, only the small CMFB capacitor senses the outputs, and the extra
+load on CTRL lowers that path's gain. At the end of the clamp interval the
+OTA1 outputs stood at 1.3 V against 0.75 V in the schematic, and they then
+fell to 0.6 V over the charge interval. Ci carried that fall onto VCMI,
+which was joined to the summing nodes, and VCMI went to -0.09 V and took
+until after DVALID to recover through the 82 kOhm of the string. VCMO
+followed it, so both output common modes were still rising at DVALID.
+
+The string at L=15 failed in a different way, and so did a wake-up string
+on VCMI alone (the first change below). OTA2 stayed with its outputs at
+0.14 V, CTRL at 0.11 V and its CMFB device M12 carrying no current. At
+ss_cold the fixed sink M10 of OTA2 carries 14.0 uA to 14.8 uA, depending
+on the folding node, against 13.3 uA from M4 and half the tail, so the
+outputs fall to ground whatever CTRL does. In operation CTRL sat at 0.66 V,
+100 mV below VBN, with M12 near 0.4 uA, so the CMFB of OTA2 had almost no
+range at that corner. The tail loses 10 % when its node rises with the
+input common mode, because its source-drain voltage is then only about
+0.3 V at 1.71 V. A truncated copy of the unchanged deck reached the same
+stuck state between 3.3 us and 7 us, so the unchanged design was already
+only marginally clear of it.
+
+Two changes were made together.
+
+* The bias cell has a second string, 2 x L=30 above VCMI and 1 x L=30
+  below, about 20 kOhm onto VCMI. A pair of pfets in series (gates PD and
+  RSTB) connects its top to VDDA, and a pair of nfets (gates RST and PDB)
+  connects its bottom to VSSA, so it only conducts from EN to DVALID. It
+  draws about 19 uA then, and with both ends open it carries no current
+  afterwards or in power-down. The bias cell now has RST and RSTB inputs.
+* M10 and M11 of OTA2 are 6/2 (two fingers) against 9/2, so M4 and half
+  the tail exceed the fixed sink by about 30 % at ss_cold and CTRL sits
+  near VBN.
+
+The table gives copies of the ss_cold run deck with the changes made one at
+a time. The copies ran ngspice directly on the deck that signoff wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - OTA1 error (mV)
+     - OTA2 error (mV)
+     - Bias start-up (us)
+   * - string at L=15
+     - 5.4
+     - 502.8
+     - 19.10
+   * - wake-up string on VCMI
+     - 5.1
+     - 613.1
+     - 19.49
+   * - M10 and M11 at 6/2
+     - 27.2
+     - 28.8
+     - 6.87
+   * - both
+     - 10.7
+     - 8.6
+     - 4.89
+
+The table gives the wake figures of the design with both changes, each
+from one run of ``signoff sim signoff/onasigma.toml wake --corner X`` on
+the extracted core. Before the changes ff_hot read 31.1 mV on OTA2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Enable to DVALID (us)
+     - 6.596
+     - 6.596
+     - 6.595
+   * - OTA1 common-mode error (mV)
+     - 2.93
+     - 9.07
+     - 14.40
+   * - OTA2 common-mode error (mV)
+     - 4.57
+     - 11.37
+     - 3.46
+   * - Bias error (%)
+     - 0.45
+     - 0.34
+     - 0.26
+   * - Bias start-up (us)
+     - 3.46
+     - 4.85
+     - 3.45
+   * - Lowest int1 summing node, EN to DVALID (V)
+     - -0.027
+     - -0.027
+     - -0.026
+   * - Lowest int2 summing node, EN to DVALID (V)
+     - -0.019
+     - -0.012
+     - -0.022
+   * - Highest summing node (V)
+     - 0.822
+     - 0.780
+     - 0.865
+   * - OTA1 output common mode at the end (V)
+     - 0.922
+     - 0.846
+     - 1.033
+   * - OTA2 output common mode at the end (V)
+     - 0.993
+     - 0.921
+     - 1.074
+
+The narrower sink moves the OTA2 output common mode 70 mV above that of
+OTA1 at tt and ss_cold, against 7 mV below it before, because CTRL must now
+stand above VBN. A width between 6 and 9 would centre it. The conversion
+benches have not been run with this change. The printed VCMI start-up
+reads about 19 us, because VCMI moves by a few millivolts when the
+wake-up string opens at DVALID, and its cycle mean then returns to the 1 %
+band only slowly. The row does not hold VCMI.
+
 2 Simulation
 ============
 
