@@ -64,7 +64,7 @@ C {lab_pin.sym} 180 700 0 0 {name=l22 lab=VCN}
 C {lab_pin.sym} 220 730 0 0 {name=l23 lab=FP}
 C {lab_pin.sym} 220 700 0 0 {name=l24 lab=VSSA}
 T {same density as OTA1} 270 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 880 0 0 {name=M10 L=2 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 880 0 0 {name=M10 L=2 W=7.5 nf=2 mult=1 ad=1.0875 as=2.175 pd=8.08 ps=16.16 nrd=0.0387 nrs=0.0387 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 850 0 0 {name=l25 lab=FP}
 C {lab_pin.sym} 180 880 0 0 {name=l26 lab=VBN}
 C {lab_pin.sym} 220 910 0 0 {name=l27 lab=VSSA}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 920 670 0 0 {name=l41 lab=OUTN}
 C {lab_pin.sym} 880 700 0 0 {name=l42 lab=VCN}
 C {lab_pin.sym} 920 730 0 0 {name=l43 lab=FN}
 C {lab_pin.sym} 920 700 0 0 {name=l44 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 900 880 0 0 {name=M11 L=2 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 880 0 0 {name=M11 L=2 W=7.5 nf=2 mult=1 ad=1.0875 as=2.175 pd=8.08 ps=16.16 nrd=0.0387 nrs=0.0387 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 850 0 0 {name=l45 lab=FN}
 C {lab_pin.sym} 880 880 0 0 {name=l46 lab=VBN}
 C {lab_pin.sym} 920 910 0 0 {name=l47 lab=VSSA}

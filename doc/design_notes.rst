@@ -880,13 +880,15 @@ Two changes were made together.
   RSTB) connects its top to VDDA, and a pair of nfets (gates RST and PDB)
   connects its bottom to VSSA, so it only conducts from EN to DVALID. It
   draws about 19 uA then, and with both ends open it carries no current
-  afterwards or in power-down. The bias cell now has RST and RSTB inputs.
-* M10 and M11 of OTA2 are 6/2 (two fingers) against 9/2, so M4 and half
-  the tail exceed the fixed sink by about 30 % at ss_cold and CTRL sits
-  near VBN.
+  afterwards. The bias cell now has RST and RSTB inputs, which the
+  block benches tie low and high.
+* M10 and M11 of OTA2 are 7.5/2 (two fingers) against 9/2, so M4 and half
+  the tail exceed the fixed sink at ss_cold and CTRL keeps range in both
+  directions.
 
 The table gives copies of the ss_cold run deck with the changes made one at
-a time. The copies ran ngspice directly on the deck that signoff wrote.
+a time (M10 and M11 at 6/2 there). The copies ran ngspice directly on the
+deck that signoff wrote.
 
 .. list-table::
    :header-rows: 1
@@ -912,9 +914,17 @@ a time. The copies ran ngspice directly on the deck that signoff wrote.
      - 8.6
      - 4.89
 
-The table gives the wake figures of the design with both changes, each
-from one run of ``signoff sim signoff/onasigma.toml wake --corner X`` on
-the extracted core. Before the changes ff_hot read 31.1 mV on OTA2.
+At 6/2 the design passed every wake row at each corner, but the OTA2 output
+common mode settled 70 mV above that of OTA1, and ota2_loop at tt stopped
+with its CTRL balance more than 60 mV from VBN. At 7.5/2 ota2_loop passes
+with a phase margin of 90.2 deg and a common-mode margin of 87.5 deg
+(``signoff sim signoff/onasigma.toml ota2_loop --corner tt``). A 6/3
+device (2 um fingers) cannot be simulated, because the ss model bin for it
+has a negative Pclm.
+
+The table gives the wake figures of the design, each from one run of
+``signoff sim signoff/onasigma.toml wake --corner X`` on the extracted
+core. Before the changes ff_hot read 31.1 mV on OTA2.
 
 .. list-table::
    :header-rows: 1
@@ -928,49 +938,53 @@ the extracted core. Before the changes ff_hot read 31.1 mV on OTA2.
      - 6.596
      - 6.595
    * - OTA1 common-mode error (mV)
-     - 2.93
-     - 9.07
-     - 14.40
+     - 12.86
+     - 10.24
+     - 0.41
    * - OTA2 common-mode error (mV)
-     - 4.57
-     - 11.37
-     - 3.46
+     - 2.31
+     - 7.17
+     - 11.68
    * - Bias error (%)
-     - 0.45
      - 0.34
-     - 0.26
+     - 0.46
+     - 0.17
    * - Bias start-up (us)
-     - 3.46
-     - 4.85
-     - 3.45
+     - 4.66
+     - 4.87
+     - 3.50
    * - Lowest int1 summing node, EN to DVALID (V)
-     - -0.027
-     - -0.027
      - -0.026
+     - -0.027
+     - -0.025
    * - Lowest int2 summing node, EN to DVALID (V)
      - -0.019
-     - -0.012
-     - -0.022
+     - -0.030
+     - -0.019
    * - Highest summing node (V)
      - 0.822
      - 0.780
      - 0.865
    * - OTA1 output common mode at the end (V)
-     - 0.922
-     - 0.846
-     - 1.033
+     - 0.933
+     - 0.830
+     - 1.013
    * - OTA2 output common mode at the end (V)
-     - 0.993
-     - 0.921
-     - 1.074
+     - 0.951
+     - 0.878
+     - 1.025
 
-The narrower sink moves the OTA2 output common mode 70 mV above that of
-OTA1 at tt and ss_cold, against 7 mV below it before, because CTRL must now
-stand above VBN. A width between 6 and 9 would centre it. The conversion
-benches have not been run with this change. The printed VCMI start-up
-reads about 19 us, because VCMI moves by a few millivolts when the
-wake-up string opens at DVALID, and its cycle mean then returns to the 1 %
-band only slowly. The row does not hold VCMI.
+The OTA2 output common mode now sits 12 mV to 48 mV above that of OTA1,
+against 7 mV below it before. The printed VCMI start-up reads about 19 us
+at each corner, as it did before the changes (19.1 us at ss_cold), because
+the cycle mean of VCMI touches the 1 % band late in the run once the
+modulator switches. No row holds it.
+
+``signoff sim signoff/onasigma.toml power --corner tt`` gives 0.453 mW
+active and 52 nA in power-down. At ff_hot the active power is 0.492 mW, and
+the power-down current of 3.14 uA misses its 0.2 uA row, against 3.09 uA
+for the design before the changes, so that miss is older than them. The
+wake-up string adds about 50 nA there through its off pfet.
 
 2 Simulation
 ============
