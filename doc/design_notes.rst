@@ -820,6 +820,172 @@ the clamps.
      - bit_timing, tt, ss_cold, ff_hot
      - 7.28, 10.88, 5.36 ns
 
+1.12 Wake-up on the extracted core
+----------------------------------
+
+With the drawn first integrator, wake missed three rows at ss_cold, while the
+schematic passed them. The table gives one run of
+``signoff sim signoff/onasigma.toml wake --corner ss_cold``, with and
+without ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - schematic
+     - extracted
+   * - OTA1 common-mode error (mV)
+     - 1.59
+     - 25.47
+   * - OTA2 common-mode error (mV)
+     - 1.21
+     - 23.36
+   * - Bias error (%)
+     - 0.19
+     - 0.70
+   * - Bias start-up (us)
+     - 5.05
+     - 6.84
+   * - Lowest int1 summing node, EN to DVALID (V)
+     - -0.052
+     - -0.088
+
+The extracted core adds about 46 fF to VSSA, 39 fF to VBN and 32 fF to each
+of CSN and DCN on the CTRL node of OTA1. While the phase clock is held in
+phase 2, only the small CMFB capacitor senses the outputs, and the extra
+load on CTRL lowers that path's gain. At the end of the clamp interval the
+OTA1 outputs stood at 1.3 V against 0.75 V in the schematic, and they then
+fell to 0.6 V over the charge interval. Ci carried that fall onto VCMI,
+which was joined to the summing nodes, and VCMI went to -0.09 V and took
+until after DVALID to recover through the 82 kOhm of the string. VCMO
+followed it, so both output common modes were still rising at DVALID.
+
+The string at L=15 failed in a different way, and so did a wake-up string
+on VCMI alone (the first change below). OTA2 stayed with its outputs at
+0.14 V, CTRL at 0.11 V and its CMFB device M12 carrying no current. At
+ss_cold the fixed sink M10 of OTA2 carries 14.0 uA to 14.8 uA, depending
+on the folding node, against 13.3 uA from M4 and half the tail, so the
+outputs fall to ground whatever CTRL does. In operation CTRL sat at 0.66 V,
+100 mV below VBN, with M12 near 0.4 uA, so the CMFB of OTA2 had almost no
+range at that corner. The tail loses 10 % when its node rises with the
+input common mode, because its source-drain voltage is then only about
+0.3 V at 1.71 V. A truncated copy of the unchanged deck reached the same
+stuck state between 3.3 us and 7 us, so the unchanged design was already
+only marginally clear of it.
+
+Two changes were made together.
+
+* The bias cell has a second string, 2 x L=30 above VCMI and 1 x L=30
+  below, about 20 kOhm onto VCMI. A pair of pfets in series (gates PD and
+  RSTB) connects its top to VDDA, and a pair of nfets (gates RST and PDB)
+  connects its bottom to VSSA, so it only conducts from EN to DVALID. It
+  draws about 19 uA then, and with both ends open it carries no current
+  afterwards. The bias cell now has RST and RSTB inputs, which the
+  block benches tie low and high.
+* M10 and M11 of OTA2 are 7.5/2 (two fingers) against 9/2, so M4 and half
+  the tail exceed the fixed sink at ss_cold and CTRL keeps range in both
+  directions.
+
+The table gives copies of the ss_cold run deck with the changes made one at
+a time (M10 and M11 at 6/2 there). The copies ran ngspice directly on the
+deck that signoff wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - OTA1 error (mV)
+     - OTA2 error (mV)
+     - Bias start-up (us)
+   * - string at L=15
+     - 5.4
+     - 502.8
+     - 19.10
+   * - wake-up string on VCMI
+     - 5.1
+     - 613.1
+     - 19.49
+   * - M10 and M11 at 6/2
+     - 27.2
+     - 28.8
+     - 6.87
+   * - both
+     - 10.7
+     - 8.6
+     - 4.89
+
+At 6/2 the design passed every wake row at each corner, but the OTA2 output
+common mode settled 70 mV above that of OTA1, and ota2_loop at tt stopped
+with its CTRL balance more than 60 mV from VBN. At 7.5/2 ota2_loop passes
+with a phase margin of 90.2 deg and a common-mode margin of 87.5 deg
+(``signoff sim signoff/onasigma.toml ota2_loop --corner tt``). A 6/3
+device (2 um fingers) cannot be simulated, because the ss model bin for it
+has a negative Pclm.
+
+The table gives the wake figures of the design, each from one run of
+``signoff sim signoff/onasigma.toml wake --corner X`` on the extracted
+core. Before the changes ff_hot read 31.1 mV on OTA2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Enable to DVALID (us)
+     - 6.596
+     - 6.596
+     - 6.595
+   * - OTA1 common-mode error (mV)
+     - 12.86
+     - 10.24
+     - 0.41
+   * - OTA2 common-mode error (mV)
+     - 2.31
+     - 7.17
+     - 11.68
+   * - Bias error (%)
+     - 0.34
+     - 0.46
+     - 0.17
+   * - Bias start-up (us)
+     - 4.66
+     - 4.87
+     - 3.50
+   * - Lowest int1 summing node, EN to DVALID (V)
+     - -0.026
+     - -0.027
+     - -0.025
+   * - Lowest int2 summing node, EN to DVALID (V)
+     - -0.019
+     - -0.030
+     - -0.019
+   * - Highest summing node (V)
+     - 0.822
+     - 0.780
+     - 0.865
+   * - OTA1 output common mode at the end (V)
+     - 0.933
+     - 0.830
+     - 1.013
+   * - OTA2 output common mode at the end (V)
+     - 0.951
+     - 0.878
+     - 1.025
+
+The OTA2 output common mode now sits 12 mV to 48 mV above that of OTA1,
+against 7 mV below it before. The printed VCMI start-up reads about 19 us
+at each corner, as it did before the changes (19.1 us at ss_cold), because
+the cycle mean of VCMI touches the 1 % band late in the run once the
+modulator switches. No row holds it.
+
+``signoff sim signoff/onasigma.toml power --corner tt`` gives 0.453 mW
+active and 52 nA in power-down. At ff_hot the active power is 0.492 mW, and
+the power-down current of 3.14 uA misses its 0.2 uA row, against 3.09 uA
+for the design before the changes, so that miss is older than them. The
+wake-up string adds about 50 nA there through its off pfet.
+
 2 Simulation
 ============
 
