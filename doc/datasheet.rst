@@ -141,7 +141,10 @@ While EN is low every bias line is clamped to its off rail and the clock
 is gated off. When EN rises, the sequencer releases power-down, holds both
 integrators in reset with their summing nodes at VCMI and their outputs
 shorted, presets the common-mode feedback, and releases the reset after
-20 cycles. DVALID rises one cycle later. The bias reaches its final current
+20 cycles. DVALID rises one cycle later. While the reset holds, a second
+resistor string of about 20 kOhm drives VCMI, so that the charge that the
+integrators draw while they settle does not pull it down, and it draws
+about 19 uA only in that time. The bias reaches its final current
 about 5 us after EN, and both OTA output common modes are within 20 mV of
 their final values when DVALID rises. A drop of EN at any time returns the
 macro to power-down, and the next rise of EN starts the count again.
@@ -150,11 +153,11 @@ macro to power-down, and the next rise of EN starts the count again.
 ---------------
 
 The trim DAC injects charge into the first integrator through a capacitive
-divider. On the schematic its steps are about 0.72 mV referred to the
-input, up to about 22 mV in either sign. On the extracted first integrator
-the wiring of the drawn DAC couples its bit lines into the divider and the
-summing nodes, its weights are no longer binary, and the trim rows are
-missed until the DAC is drawn again (section 5). In production the input is shorted, the ones of
+divider. On the extracted first integrator its steps are about 0.66 mV
+referred to the input, up to about 20 mV in either sign. The drawn DAC
+keeps its bit lines apart from the divider, the coupling node and the
+summing nodes, with shields between them, so its weights stay binary. In
+production the input is shorted, the ones of
 DOUT are counted over a window, and a binary search sets the sign and then
 each magnitude bit from the top. The count step of a window of N bits is
 2/N of full scale, so the window must make that step well below one trim

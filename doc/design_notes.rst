@@ -982,9 +982,19 @@ modulator switches. No row holds it.
 
 ``signoff sim signoff/onasigma.toml power --corner tt`` gives 0.453 mW
 active and 52 nA in power-down. At ff_hot the active power is 0.492 mW, and
-the power-down current of 3.14 uA misses its 0.2 uA row, against 3.09 uA
-for the design before the changes, so that miss is older than them. The
-wake-up string adds about 50 nA there through its off pfet.
+the power-down current reads 3.14 uA, against 3.09 uA for the design
+before the changes. That figure is a printed row with no limit, because
+the specification limits power-down current at the typical corner only.
+The wake-up string adds about 50 nA there through its off pfet.
+
+These runs used the core before the trim DAC was drawn again (5.11). In
+the clean-clone ``make test`` with both changes, wake_cm_ota1 read
+18.21 mV, 9.09 mV and 21.03 mV at tt, ss_cold and ff_hot, and
+wake_cm_ota2 10.70 mV, 9.40 mV and 9.23 mV, so the OTA1 row misses at
+ff_hot by 1.03 mV and stands in signoff/pending. bias_startup read
+3.57 us, 4.88 us and 3.41 us. The redrawn DAC moves the loads on the
+lines that OTA1's common-mode feedback senses while the phase clock is
+held, and the next attempt must widen that margin at ff_hot.
 
 2 Simulation
 ============
@@ -2350,8 +2360,20 @@ trapezoidal rule was at the edge of failing before. Two copies of the run
 deck completed. With ``xmu=0.3`` the smallest and largest steps read
 0.6578 mV and 0.6674 mV in 514 s of CPU, and with ``method=gear`` 0.6584 mV
 and 0.6652 mV in 456 s, against 0.658 mV and 0.668 mV in the run of 5.11.
-trim_sweep now integrates with Gear. The change of 0.003 mV is a small
+trim_sweep then integrated with Gear. The change of 0.003 mV is a small
 part of the margins of 0.34 mV and 0.66 mV.
+
+In the clean-clone run with the wake-up string of 1.12, Gear at its default
+order stopped the same way at ss_cold (8.8 us, input node) and ff_hot
+(24.9 us, VCMI). Copies of those run decks were run three ways. The
+trapezoidal rule with ``xmu=0.3`` stopped at 0.52 us at ff_hot, and a
+maximum step of 1 ns read 0.6344 mV and 0.6723 mV at ff_hot in 695 s.
+Second-order Gear with a gmin of 1e-11 S completed at both corners and
+read 0.6441 mV and 0.6838 mV at ss_cold and 0.6349 mV and 0.6710 mV at
+ff_hot, against 0.643 mV and 0.684 mV and 0.634 mV and 0.676 mV in the
+trapezoidal runs of 5.11. trim_sweep now uses it. The added gmin passes
+about 10 pA at 1 V, about 3 aC in a cycle, which is under 0.5 % of the
+charge of one trim step.
 
 trim_search at tt on the merged core (``signoff sim signoff/onasigma.toml
 trim_search --corner tt``) chose codes that left at most 0.695 mV of
