@@ -15,7 +15,9 @@ and the misses stand in signoff/pending as the project's own rows.
 2 Cost of every bench
 =====================
 
-``make times`` (run on 2026-12-23) runs ``signoff sim signoff/onasigma.toml
+The table of this section was measured on the design before the first
+integrator was drawn, with its schematic in every bench. ``make times``
+(run on 2026-12-23) runs ``signoff sim signoff/onasigma.toml
 BENCH --corner X`` once for every bench at every corner of its rows, five
 at a time on this machine, and times each with /usr/bin/time, which counts
 the ngspice sessions that signoff waits for (scripts/bench_times.sh). The
@@ -197,10 +199,10 @@ run. At the 1.47 s to 1.66 s a cycle of the conversion benches above, its
 transistor run would take about 410 s to 460 s a corner, and the bench,
 with its OTA loop decks, about 1350 s over its three corners.
 
-3 Clean-clone run
-=================
+3 Clean-clone run of the schematic design
+=========================================
 
-A clean clone of this design (``git clone``, then ``HOME=$(mktemp -d)
+A clean clone of that design (``git clone``, then ``HOME=$(mktemp -d)
 .ci/run``) ran on 2026-12-23 on this machine with 8 cores in 1426 s of wall
 time, 23.8 minutes. It ended in SIGNOFF OPEN with every failed item in
 signoff/pending. The run's own CPU count, which ``.ci/run`` prints with the
@@ -238,82 +240,78 @@ this configuration.
 6 Extracted first integrator
 ============================
 
-Every bench that uses int1 now simulates its extracted core (design note
-5.9). The table gives the CPU of each such bench at tt on the extracted
-core, measured with ``/usr/bin/time signoff sim signoff/onasigma.toml
-BENCH --corner tt`` on this machine while other runs shared it. The same
-load raised the CPU of the schematic int1_settle and trim_sweep about
-twofold over section 2, so the figures are not comparable with that table
-one for one.
+Every bench that uses int1 simulates its extracted core, with the fingers
+of each device merged into one instance (design note 2.11). The table
+gives the CPU of each such bench at one corner on that netlist, measured
+with ``/usr/bin/time signoff sim signoff/onasigma.toml BENCH --corner X``
+on this machine on 2026-12-23, with up to five other runs sharing it.
+Before the merge, the extracted core cost 1.6 to 1.9 times the CPU of the
+schematic in the first-integrator benches and 4.5 s a cycle in convert_dc
+on a loaded machine, and the first clean-clone run on it stopped convert_dc
+and convert_sine at their time limits after 8.4 CPU-hours.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
+     - Corner
      - Cycles
-     - CPU (s), schematic, section 2
-     - CPU (s), extracted, shared machine
-     - Extracted over schematic, same load
+     - CPU (s)
+     - CPU per cycle (s)
    * - int1_settle
+     - tt
      - 14.6
-     - 36
-     - 141
-     - 1.9 (analysis time of the run deck)
-   * - trim_sweep
+     - 62
+     - 4.2
+   * - trim_sweep (Gear, design note 5.12)
+     - tt
      - 101
-     - 169
-     - 670
-     - 1.6
+     - 456
+     - 4.5
    * - wake
+     - ss_cold
      - 64
-     - 220
-     - 509
-     - 
-   * - power
-     - 61
-     - 154
-     - 331
-     - 
-   * - convert_dc
-     - 688
-     - 1085
-     - 3078
-     - 
-   * - convert_sine
-     - 688
-     - 1080
-     - 3167
-     - 
+     - 278
+     - 4.3
+   * - wake
+     - ff_hot
+     - 64
+     - 241
+     - 3.8
    * - sndr
+     - tt
      - 
-     - 93
-     - 231
+     - 142
      - 
-   * - trim_search, one point
-     - 59
-     - 61
-     - 213 to 220
-     - 
-
-Section 2 with the sndr bench (about 330 s) and the coming agreement
-bench (about 1300 s) already sums to about 9400 s, against the budget of
-9000 s. The first-integrator benches (int1_settle, trim_sweep and
-trim_search, 2301 s over every corner in section 2) grow by 1.6 to 1.9 at
-the same load, which adds about 1400 s to 2100 s before the whole-circuit
-benches are counted. The whole run must be timed again with ``make times``
-on an unloaded machine. Each session of convert_dc took about 1540 s of CPU
-here, against the limit of 900 s for one session.
+   * - agreement, with its whole-circuit run
+     - tt
+     - 344
+     - 779
+     - 2.17
+   * - trim_search, 24 points
+     - tt
+     - 1416
+     - 1659
+     - 1.17
 
 7 Clean-clone run of the present design
 =======================================
 
-A clean clone of the present design (``git clone``, then ``HOME=$(mktemp
--d) .ci/run``) was started on this machine at 15:18. Its script tests
-passed, and ``signoff run signoff/int1.toml`` ended in SIGNOFF OPEN with
-DRC clean, LVS matched, the layout fault caught and int1_settling listed
-in signoff/pending. ``signoff run signoff/onasigma.toml`` was still running
-its conversion benches 40 minutes later, when this table was last
-written, so the whole run's CPU and wall time are not measured yet. The
-budget of section 1 is taken as missed on the extracted core until
-``make times`` and a whole clean-clone run show otherwise, and the ci rows
-of signoff/pending say so.
+A clean clone of f8724f6 (``git clone``, then ``HOME=$(mktemp -d)
+.ci/run``) ran on 2026-12-23 on this machine with 8 cores in 1907 s of
+wall time, 31.8 minutes. The run's own CPU count, which ``.ci/run`` prints
+with the shell's ``times`` on exit, was 9787 s of user and 71 s of system
+time for all its children, 2.74 CPU-hours, against the budget of 2.5. Its
+trim_sweep run at tt stopped at 1.8 us with a timestep too small, so a
+whole run costs about 400 s more. The clean clone of b6bd51a before it,
+whose trim_sweep runs stopped at ss_cold and ff_hot, took 36.2 minutes and
+2.88 CPU-hours.
+
+Every conversion session ended within the 15-minute limit: the sessions
+of convert_dc, convert_sine and agreement took 580 s to 740 s from deck to
+log, and each convert_dc bench took its high-input run from agreement's
+(shared_runs = 1 at every corner). The whole-circuit runs cost 1.69 s to
+1.92 s of CPU a cycle in agreement and 1.80 s in convert_sine, against
+about 1.5 s on the schematic in section 2, because the extracted wiring
+holds about 1600 capacitors. The budget and the per-cycle targets stand in
+signoff/pending as the project's own rows.

@@ -179,115 +179,24 @@ marked missed stands in the project's list of open items with its reason.
 5.1 Modulator
 -------------
 
-``make datasheet`` writes this table (doc/datasheet_results.rst) from the
-values of the last ``make test``. The clean-clone run of the present design
-had not finished when this issue of the datasheet was written, so the
-table below gives the figures that had been measured on the present design
-(OTA1 of design note 1.9, attempt 6), each with its run. Rows not listed
-there keep the schematic figures of the README, which were measured before
-that OTA1 change.
+``make datasheet`` writes the table below (doc/datasheet_results.rst) from
+the values of the clean-clone ``make test`` named in its first line. Its
+netlist column is signoff's, which names the leaf cells: every leaf cell is
+simulated from its schematic, and in every bench that holds the first
+integrator that block is its extracted layout with merged fingers
+(section 7). SNDR and dynamic range come from the loop model on the
+parameters that the sndr bench measured at the corner on those netlists.
+Offset rows give the worst of eight mismatch samples at -40 C, 27 C and
+85 C. Rows marked missed stand in signoff/pending with their reasons.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 12 12 12 20
+.. include:: datasheet_results.rst
 
-   * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - Netlist and run
-   * - SNDR at -6 dBFS, 3076 Hz
-     - at least 80 dB
-     - 87.0 dB
-     - 76.6 dB (missed)
-     - 67.3 dB (missed)
-     - model on extracted int1, ``signoff sim signoff/onasigma.toml sndr --corner X``
-   * - Dynamic range (stretch)
-     - at least 90 dB
-     - 86.6 dB
-     - 83.5 dB
-     - 71.9 dB
-     - as above
-   * - SNDR at -6 dBFS, 3076 Hz
-     - at least 80 dB
-     - 85.3 dB
-     - 88.0 dB
-     - 85.8 dB
-     - model on the schematic, same bench (design note 7.7)
-   * - First-integrator error against the ideal charge
-     - at most 0.1 %
-     - 0.128 % (missed)
-     - 0.089 %
-     - 0.238 % (missed)
-     - schematic, ``signoff sim signoff/onasigma.toml int1_settle --corner X``
-   * - Active power
-     - at most 0.5 mW
-     - 0.426 mW
-     -
-     -
-     - schematic, power bench
-   * - Power-down current
-     - at most 0.2 uA
-     - 0.052 uA
-     -
-     -
-     - schematic, power bench
-   * - Enable to data-valid
-     - at most 10 us
-     - 6.60 us
-     - 6.60 us
-     - 6.60 us
-     - schematic, wake bench
-   * - OTA1 output common mode at data-valid
-     - at most 20 mV
-     - 0.18 mV
-     - 1.52 mV
-     - 12.19 mV
-     - schematic, wake bench
-   * - Bias currents at data-valid
-     - at most 2 %
-     - 0.12 %
-     - 0.18 %
-     - 0.14 %
-     - schematic, wake bench
-   * - Bias start-up from EN (project row)
-     - at most 6.25 us
-     - 4.99 us
-     - 5.06 us
-     - 4.86 us
-     - schematic, wake bench
-   * - OTA1 phase margin
-     - at least 60 deg
-     - 89.5 deg
-     - 91.4 deg
-     - 88.6 deg
-     - schematic, ota1_loop
-   * - OTA1 CMFB phase margin
-     - at least 45 deg
-     - 86.6 deg
-     - 84.7 deg
-     - 86.5 deg
-     - schematic, ota1_loop
-   * - Converting DC, worst error
-     - at most 1 %
-     - 0.122 %
-     -
-     -
-     - schematic, convert_dc
-   * - Model against transistors, bit mean at half scale
-     - at most 1 %
-     - 0.147 %
-     -
-     -
-     - schematic, agreement
-
-The trim rows on the extracted core were measured with the OTA1 before
-attempt 6, whose drawn trim DAC is unchanged since: the smallest step read
--5.03 mV and the largest 4.67 mV at tt (limits 0 mV and 1 mV), and the
-trimmed offset of samples 1 and 2 read 2.23 mV and 2.18 mV (limit
-1.5 mV), against 0.71 mV, 0.73 mV and at most 0.61 mV on the schematic
-(design note 5.10).
+In that run trim_sweep stopped at tt with a timestep too small, and
+signoff writes no values for a row with a run that gave none, so the trim
+rows read not measured at every corner. Its runs at ss_cold and ff_hot
+completed. Design note 5.12 and signoff/pending give the trim figures of
+the runs that completed on the extracted core, from 0.63 mV to 0.68 mV a
+step at every corner.
 
 5.2 Drawn first integrator
 --------------------------
@@ -338,11 +247,14 @@ sums. It is drawn from the trim sweep of the clean-clone ``make test`` on the ex
 
 The first integrator (Cs1 and Ci1 of both sides, the fixed load, OTA1, its
 switches and the trim DAC) is drawn in Magic by layout/int1.tcl, and every
-modulator bench simulates it extracted from that layout. Cs1 and
-Ci1 form one common-centroid array of 250 fF units inside a ring of
-dummies, the OTA1 input pair is common-centroid between dummies, and its
-cascode and mirror pairs are matched. Its DRC is clean and its LVS matches
-the schematic. The rest of the macro is not drawn yet. Its area is 0.237 mm2.
+modulator bench simulates it extracted from that layout, with the fingers
+of each device merged into one instance. Cs1 and Ci1 form one
+common-centroid array of 250 fF units inside a ring of dummies, the OTA1
+input pair is common-centroid between dummies, and its cascode and mirror
+pairs are matched. The trim DAC has its own rows for each side, with its
+bit lines apart from the divider, the coupling node and the summing nodes.
+Its DRC is clean and its LVS matches the schematic. The rest of the macro
+is not drawn yet. The core measures 563.1 um by 527.9 um (0.297 mm2).
 
 .. image:: int1_layout.png
 

@@ -36,7 +36,7 @@ corner of its rows.
      - OTA1 at 60 uA could not slew the worst step (bit against 0.9 of full scale) and settle to 0.1 % within phase 2 at ss_cold.
      - Serious
      - OTA1 at 180 uA with a 90 uA tail, 45 uA of slew current a side (design note 1.9, attempt 6), and a 0.75 pF fixed load across its outputs (see R5).
-     - int1_settle prints the slewing time of the worst step: 49.3 ns at ss_cold on the schematic (``signoff sim signoff/onasigma.toml int1_settle --corner ss_cold`` on the sizes of attempt 6). Its error against the ideal charge, 0.089 % there, meets the row on the schematic, and the extracted core reads 0.153 % (C3).
+     - int1_settle prints the slewing time of the worst step: 49.3 ns at ss_cold on the schematic (``signoff sim signoff/onasigma.toml int1_settle --corner ss_cold`` on the sizes of attempt 6). Its error against the ideal charge, 0.089 % there, meets the row on the schematic, and the extracted core with the redrawn trim DAC reads 0.064 % in the clean-clone ``make test`` (C3).
    * - R4
      - A long pfet_01v8 pair has a threshold near 1.17 V at ss_cold, which left the OTA1 tail with no headroom at VCMI = 0.4 V.
      - Serious
@@ -97,17 +97,17 @@ and a clean-clone run of CI. The table gives each finding in the same form.
      - int1_settle never reached the loop's v1 peaks, and it read its final value after Cs1 had left the summing node, which shows only about 0.84 of an unsettled step's error.
      - Moderate
      - Steps that end at +0.47 and -0.47 of full scale before the worst steps, and each step judged against the ideal charge (design note 2.5).
-     - On the schematic with the OTA1 of attempt 6 (design note 1.9), int1_settle reads 0.128 %, 0.089 % and 0.238 % at tt, ss_cold and ff_hot, and on the extracted core in ``signoff run signoff/int1.toml`` (clean-clone CI run) 0.203 %, 0.153 % and 0.376 %, against 0.1 %. The rows stand in signoff/pending: at ff_hot OTA1's simple cascodes lose gain at the loop's peaks. The int1_settle steps also trace OTA1's static error against v1, which the model takes as its own term (design note 7.3).
+     - On the schematic with the OTA1 of attempt 6 (design note 1.9), int1_settle read 0.128 %, 0.089 % and 0.238 % at tt, ss_cold and ff_hot, and on the extracted core with the redrawn trim DAC in ``signoff run signoff/int1.toml`` (clean-clone ``make test``) 0.140 %, 0.064 % and 0.433 %, against 0.1 %. The rows stand in signoff/pending: at ff_hot OTA1's simple cascodes lose gain at the loop's peaks. The int1_settle steps also trace OTA1's static error against v1, which the model takes as its own term (design note 7.3).
    * - C4
      - The trim search counted in steps of 1/N of full scale, twice as finely as a bitstream of N bits can.
      - Moderate
      - The production search runs on the loop model, given the offset and weights measured on transistors at 27 C, and counts the ones of 32768 bits at each code. A count is 2/32768 of full scale, 0.110 mV at 1.8 V, or 1/6.5 of the 0.72 mV trim step (design note 7.8).
-     - ``signoff sim signoff/onasigma.toml trim_search --corner tt``: trimmed offset at most 0.611 mV over the 24 points (limit 1.5 mV), the 0.5 mV stretch row missed at five points of samples 6 and 7. The trim procedure's tests check the count scale on bit files of known mean (three ones over half of 32768 bits read 0.32959 mV at 1800 mV full scale) and the search against a synthetic counter.
+     - trim_search at tt on the extracted core with the redrawn trim DAC (clean-clone ``make test``): trimmed offset at most 0.666 mV over the 24 points (limit 1.5 mV), the 0.5 mV stretch row missed at nine points. The trim procedure's tests check the count scale on bit files of known mean (three ones over half of 32768 bits read 0.32959 mV at 1800 mV full scale) and the search against a synthetic counter.
    * - C5
      - CI cost about 7 CPU-hours, and trim_sweep at ss_cold ran past its 60-minute limit.
      - Serious
      - Records sized to their figures (trim_sweep by superposition, 8-cycle trim records, each conversion in two runs of 344 cycles), and the sequencer of the conversion benches run event-driven.
-     - The CI time table gives 2.16 CPU-hours for the schematic. On the extracted core the first-integrator benches cost 1.6 to 1.9 times as much and each convert_dc session about 1540 s on a loaded machine (design note 5.9), so the budget is missed and stands in signoff/pending (ci rows). The trim search shares each sample's 27 C measurement (design note 2.10), and convert_dc shares its high-input run with the agreement bench.
+     - The CI time table gives 2.16 CPU-hours for the schematic. The extracted core is simulated with the fingers of each device merged (design note 2.11), every conversion session now ends within 15 minutes, and convert_dc waits for the high-input run that agreement has started, but the clean-clone ``make test`` on the extracted core still costs more than the 2.5 CPU-hours (CI time table, section 7), and the budget stands in signoff/pending (ci rows). The trim search shares each sample's 27 C measurement (design note 2.10).
    * - C6
      - The plan said the trim dividers reset to VCMI, where the circuit resets them to VSSA.
      - Moderate
@@ -127,12 +127,14 @@ bench of signoff/onasigma.toml that CI runs at each corner of its rows. The
 runs of R1, R2, R4, R6, S1, C1, C2, C4, C5 and C7 meet their rows on the
 schematic. R3 and C3 fix what they were raised for, but the error against the
 ideal charge now shows a gain shortfall of OTA1 at the loop's peaks, and the
-settling row is missed at tt and ff_hot on the schematic and at every corner on the extracted core, and stands in signoff/pending. The
+settling row is missed at tt and ff_hot on the schematic and on the
+extracted core, and stands in signoff/pending. On the extracted core the
+OTA1 output common mode at DVALID misses its 20 mV row at ff_hot by 1 mV
+(design note 1.12), and that row stands in signoff/pending too. The
 ss_cold dip of R5 stays below the plan's -0.1 V, which no row holds. The
-agreement run of R1 meets its row at every corner. The production search of C4 runs
-on the loop model and meets the offset row, and the stretch row that it
-misses is printed only. The per-cycle CPU targets of R7 and C5 are missed (about 1.5 s a
-cycle for a whole-circuit conversion and 0.8 s to 2.1 s for the first
-integrator) and stand in signoff/pending as the project's own rows. The
-binding budget of 2.5 CPU-hours was met by ``make times`` before the
-agreement bench was added, and that bench is not yet timed there.
+agreement run of R1 meets its row at every corner. The production search
+of C4 runs on the loop model and meets the offset row, and the stretch row
+that it misses is printed only. The per-cycle CPU targets of R7 and C5 are
+missed and stand in signoff/pending as the project's own rows, and so
+does the budget of 2.5 CPU-hours, which the clean-clone run on the
+extracted core exceeds (CI time table, section 7).

@@ -152,8 +152,13 @@ command_line::main {
             lappend cells $text
             lappend netlists $netlist
         }
+        # A row that no run measured is shown as such, never left out
         if {[llength $netlists] == 0} {
-            continue
+            set named [expr {[dict exists $row corners] ? [dict get $row corners] : $::corners}]
+            set cells [lmap corner $::corners {
+                expr {$corner in $named ? "not measured" : ""}
+            }]
+            set netlists {none}
         }
         incr shown
         set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]

@@ -117,6 +117,34 @@ command_line::main {
         dict lappend groups $key $parameters
     }
 
+    # Magic writes the other elements in an order that changes from one
+    # extraction to the next, and ngspice numbers its nodes in the order it
+    # meets them, so a marginal run could pass or fail by the build. The
+    # elements are therefore sorted by their nodes and values and named
+    # again in that order. Only a capacitor's nodes are put in order, because
+    # a subcircuit's may not be symmetric.
+    set sorted {}
+    set elements {}
+    set count_elements 0
+    foreach item $kept {
+        lassign $item kind value
+        if {$kind eq "line" && [regexp {^([CcXx])\S*\s+(\S+)\s+(\S+)\s+(.*)$} $value -> letter first second rest]} {
+            if {[string toupper $letter] eq "C"} {
+                lassign [lsort [list $first $second]] first second
+            }
+            lappend elements [list [string toupper $letter] $first $second $rest]
+            continue
+        }
+        foreach element [lsort $elements] {
+            lassign $element letter first second rest
+            set prefix [expr {$letter eq "C" ? "C" : "XC"}]
+            lappend sorted [list line "$prefix[incr count_elements] $first $second $rest"]
+        }
+        set elements {}
+        lappend sorted $item
+    }
+    set kept $sorted
+
     # Output
     set count_out 0
     set text {}
@@ -126,7 +154,7 @@ command_line::main {
             lappend text $value
             continue
         }
-        foreach key $value {
+        foreach key [lsort $value] {
             lassign $key model drain source gate bulk width length
             set fingers [dict get $found $key]
             set count [llength $fingers]
