@@ -231,14 +231,17 @@ below.
 The wake-up of the whole circuit on transistors at tt, with zero input and
 the extracted first integrator, is shown below, drawn by
 doc/datasheet_plots.gp from the waveforms of the wake run of the
-clean-clone ``make test``. EN rises at 0.3 us and DVALID 21 cycles later.
+clean-clone ``make test`` of f8724f6. EN rises at 0.3 us and DVALID 21
+cycles later.
 
 .. image:: wake.png
 
 The input-referred offset against the trim code at tt, on the
 mismatch-free circuit, is shown below. The steps from -1 to 0, from 0 to
 +1 and of each binary weight are measured, and the other codes are their
-sums. It is drawn from the trim sweep of the clean-clone ``make test`` on the extracted first integrator.
+sums. It is drawn from the trim sweep at tt of the clean-clone ``make
+test`` of b6bd51a on the extracted first integrator, the last run at tt
+that completed (design note 5.12).
 
 .. image:: trim.png
 

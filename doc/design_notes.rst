@@ -2375,6 +2375,23 @@ trapezoidal runs of 5.11. trim_sweep now uses it. The added gmin passes
 about 10 pA at 1 V, about 3 aC in a cycle, which is under 0.5 % of the
 charge of one trim step.
 
+That setting completed at tt in a copy of the earlier tt deck, but in the
+next clean-clone run (f8724f6) trim_sweep stopped at tt after 1.8 us on
+VCMI. The two decks were the same and their netlists held the same
+elements in another order, because Magic writes the extracted elements in
+an order that changes from one extraction to the next, and ngspice numbers
+its nodes in the order it meets them. scripts/merge_fingers.tcl now sorts
+the elements and names them again, and two builds of ``make layout`` wrote
+the same file. With that netlist, trim_sweep stopped at every corner with
+second-order Gear and gmin (0.2 us at tt, 0.8 us at ss_cold, 1.6 us at
+ff_hot), and copies of the decks with 1 pF on each fixture input and the
+trapezoidal rule, default Gear or second-order Gear stopped at every
+corner too, now on VBN, between 0.37 us and 4.6 us. The runs that
+completed before had no wake-up string in the bias cell (note 1.12), so
+the string, which is held off in the fixture, is the first suspect. The
+trim rows stand in signoff/pending as not measured, with the figures of
+the runs that completed.
+
 trim_search at tt on the merged core (``signoff sim signoff/onasigma.toml
 trim_search --corner tt``) chose codes that left at most 0.695 mV of
 offset over its 24 points (sample 1 at 85 C), against the 1.5 mV of
