@@ -2387,10 +2387,13 @@ second-order Gear and gmin (0.2 us at tt, 0.8 us at ss_cold, 1.6 us at
 ff_hot), and copies of the decks with 1 pF on each fixture input and the
 trapezoidal rule, default Gear or second-order Gear stopped at every
 corner too, now on VBN, between 0.37 us and 4.6 us. The runs that
-completed before had no wake-up string in the bias cell (note 1.12), so
-the string, which is held off in the fixture, is the first suspect. The
-trim rows stand in signoff/pending as not measured, with the figures of
-the runs that completed.
+completed before had no wake-up string in the bias cell (note 1.12), but a
+copy of the tt deck with the string taken out of the bias cell stopped as
+well (6.2 us, VCMI), so the string is not the cause. The stops move with
+the order of the elements and the settings, which points at a marginal
+step control on the extracted fixture rather than at one node. The trim
+rows stand in signoff/pending as not measured, with the figures of the
+runs that completed.
 
 trim_search at tt on the merged core (``signoff sim signoff/onasigma.toml
 trim_search --corner tt``) chose codes that left at most 0.695 mV of
