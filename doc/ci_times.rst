@@ -297,8 +297,17 @@ and convert_sine at their time limits after 8.4 CPU-hours.
 7 Clean-clone run of the present design
 =======================================
 
-A clean clone of f8724f6 (``git clone``, then ``HOME=$(mktemp -d)
-.ci/run``) ran on 2026-12-23 on this machine with 8 cores in 1907 s of
+A clean clone of 65b373b (``git clone``, then ``HOME=$(mktemp -d)
+.ci/run``) ran on 2026-12-23 on this machine with 8 cores in 1704 s of
+wall time, 28.4 minutes, and ended with exit status 0, both
+configurations in SIGNOFF OPEN. Its children used 8345 s of user and 69 s
+of system time, 2.34 CPU-hours, against the budget of 2.5, but its
+trim_sweep runs stopped at every corner with a timestep too small (design
+note 5.12), and complete runs would add about 1200 s, which takes the
+whole run to about 2.7 CPU-hours. The budget therefore stays in
+signoff/pending.
+
+The clean clone of f8724f6 before it ran on 2026-12-23 on this machine with 8 cores in 1907 s of
 wall time, 31.8 minutes. The run's own CPU count, which ``.ci/run`` prints
 with the shell's ``times`` on exit, was 9787 s of user and 71 s of system
 time for all its children, 2.74 CPU-hours, against the budget of 2.5. Its

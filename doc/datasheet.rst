@@ -191,10 +191,8 @@ Offset rows give the worst of eight mismatch samples at -40 C, 27 C and
 
 .. include:: datasheet_results.rst
 
-In that run trim_sweep stopped at tt with a timestep too small, and
-signoff writes no values for a row with a run that gave none, so the trim
-rows read not measured at every corner. Its runs at ss_cold and ff_hot
-completed. Design note 5.12 and signoff/pending give the trim figures of
+In that run trim_sweep stopped at every corner with a timestep too small,
+so the trim rows read not measured. Design note 5.12 and signoff/pending give the trim figures of
 the runs that completed on the extracted core, from 0.63 mV to 0.68 mV a
 step at every corner.
 
