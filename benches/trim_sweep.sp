@@ -28,9 +28,10 @@
 * Newton for 15 iterations a timepoint on picoampere currents, which carry
 * no charge that matters here. Design note 2.7 gives the run with every
 * tolerance below tightened tenfold. Second-order Gear integration and a
-* gmin of 1e-11 S, because on the extracted core the trapezoidal rule and
-* Gear at its default order stopped with a timestep too small on the input
-* or VCMI node (design note 5.12).
+* gmin of 1e-11 S completed runs where the trapezoidal rule and Gear at its
+* default order stopped with a timestep too small, but on the extracted
+* core this setting stops too, at a time that moves with the netlist's
+* element order (design note 5.12).
 .option klu reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-14 method=gear maxord=2 gmin=1e-11
 
 * ---------------------------------------------------------------- codes

@@ -198,7 +198,11 @@ proc ::bench::shared_ngspice {root folder deck outputs} {
             close $channel
             break
         }
-        set owner [string trim [read_file $lock]]
+        # The lock may go between the two steps, when its run ends
+        if {[catch {read_file $lock} owner]} {
+            continue
+        }
+        set owner [string trim $owner]
         if {$owner ne "" && ![file exists /proc/$owner]} {
             file delete -force $lock
             continue

@@ -143,6 +143,9 @@ command_line::main {
         set elements {}
         lappend sorted $item
     }
+    if {[llength $elements]} {
+        command_line::fail "$input has elements after its last .ends"
+    }
     set kept $sorted
 
     # Output
