@@ -14,40 +14,57 @@
 
 * ---------------------------------------------------------------- timing
 * The OTA1 outputs and CMFB control start near balance (.ic below), and the
-* reset holds for 4 cycles while the bias and CMFB settle. Segment i then runs
-* 8 cycles from cycle 5 + 8i with no reset between segments, and the signs
-* alternate, so v1 stays within one segment's drift of zero.
-.param period      = 312.5n
-.param clock_delay = 50n
-.param cycles      = 8
-.param segment     = {cycles*period}
-.param start       = {clock_delay + 5*period}
+* reset holds for 4 cycles while the bias and CMFB settle. The segments then
+* follow from cycle 5 with no reset between them: 8 cycles for +0 and -0,
+* and 4 for each weight, which is a larger shift (design note 2.6). The
+* signs alternate, so v1 stays within one segment's drift of zero.
+.param period         = 312.5n
+.param clock_delay    = 50n
+.param cycles         = 8
+.param weight_cycles  = 4
+.param segment        = {cycles*period}
+.param weight_segment = {weight_cycles*period}
+.param start          = {clock_delay + 5*period}
+.param weights        = {start + 2*segment}
 
 * The steps are a few hundred microvolts, so reltol is tightened tenfold
 * from its default of 1e-3. abstol is raised, because at ss_cold the default held
 * Newton for 15 iterations a timepoint on picoampere currents, which carry
 * no charge that matters here. Design note 2.7 gives the run with every
-* tolerance below tightened tenfold. Second-order Gear integration and a
-* gmin of 1e-11 S completed runs where the trapezoidal rule and Gear at its
-* default order stopped with a timestep too small, but on the extracted
-* core this setting stops too, at a time that moves with the netlist's
-* element order (design note 5.12).
-.option klu reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-14 method=gear maxord=2 gmin=1e-11
+* tolerance below tightened tenfold. The matrix is solved by Sparse, not
+* KLU: with KLU the transient stopped with a timestep too small at a clock
+* edge at every corner on the extracted core, whatever the integration
+* method (design note 5.12).
+.option sparse reltol=1e-4 abstol=1e-10 vntol=1e-6 chgtol=1e-14
 
 * ---------------------------------------------------------------- codes
 *   segment  0   1   2   3   4   5   6   7   8   9   10   11
 *   code    +0  -0  +1  -1  +2  -2  +4  -4  +8  -8  +16  -16
+*   cycles   8   8   4   4   4   4   4   4   4   4   4    4
 * Each source drives an inverter, so it is low while its pin is high. The
 * pins change in phase 1, 20 + 3k ns into a segment, because edges that
 * should coincide but come from different pulse arithmetic stop the
-* transient (timestep too small).
+* transient (timestep too small). Bit k is set in segments 2 + 2k and
+* 3 + 2k, and the sign in every odd segment.
 Vreset reset_source 0 pwl(0 0 {clock_delay + 4*period + 10n} 0 {clock_delay + 4*period + 11n} {vdd})
-Vtrim0 trim_source0 0 pulse({vdd} 0 {start + 2*segment + 20n}  1n 1n {2*segment - 1n} {24*segment})
-Vtrim1 trim_source1 0 pulse({vdd} 0 {start + 4*segment + 23n}  1n 1n {2*segment - 1n} {24*segment})
-Vtrim2 trim_source2 0 pulse({vdd} 0 {start + 6*segment + 26n}  1n 1n {2*segment - 1n} {24*segment})
-Vtrim3 trim_source3 0 pulse({vdd} 0 {start + 8*segment + 29n}  1n 1n {2*segment - 1n} {24*segment})
-Vtrim4 trim_source4 0 pulse({vdd} 0 {start + 10*segment + 32n} 1n 1n {2*segment - 1n} {24*segment})
-Vtrim5 trim_source5 0 pulse({vdd} 0 {start + segment + 35n}    1n 1n {segment - 1n}   {2*segment})
+Vtrim0 trim_source0 0 pulse({vdd} 0 {weights + 20n}                  1n 1n {2*weight_segment - 1n} {24*segment})
+Vtrim1 trim_source1 0 pulse({vdd} 0 {weights + 2*weight_segment + 23n} 1n 1n {2*weight_segment - 1n} {24*segment})
+Vtrim2 trim_source2 0 pulse({vdd} 0 {weights + 4*weight_segment + 26n} 1n 1n {2*weight_segment - 1n} {24*segment})
+Vtrim3 trim_source3 0 pulse({vdd} 0 {weights + 6*weight_segment + 29n} 1n 1n {2*weight_segment - 1n} {24*segment})
+Vtrim4 trim_source4 0 pulse({vdd} 0 {weights + 8*weight_segment + 32n} 1n 1n {2*weight_segment - 1n} {24*segment})
+Vtrim5 trim_source5 0 pwl(0 {vdd}
++ {start + segment + 35n} {vdd} {start + segment + 36n} 0
++ {start + 2*segment + 35n} 0 {start + 2*segment + 36n} {vdd}
++ {weights + weight_segment + 35n} {vdd} {weights + weight_segment + 36n} 0
++ {weights + 2*weight_segment + 35n} 0 {weights + 2*weight_segment + 36n} {vdd}
++ {weights + 3*weight_segment + 35n} {vdd} {weights + 3*weight_segment + 36n} 0
++ {weights + 4*weight_segment + 35n} 0 {weights + 4*weight_segment + 36n} {vdd}
++ {weights + 5*weight_segment + 35n} {vdd} {weights + 5*weight_segment + 36n} 0
++ {weights + 6*weight_segment + 35n} 0 {weights + 6*weight_segment + 36n} {vdd}
++ {weights + 7*weight_segment + 35n} {vdd} {weights + 7*weight_segment + 36n} 0
++ {weights + 8*weight_segment + 35n} 0 {weights + 8*weight_segment + 36n} {vdd}
++ {weights + 9*weight_segment + 35n} {vdd} {weights + 9*weight_segment + 36n} 0
++ {weights + 10*weight_segment + 35n} 0 {weights + 10*weight_segment + 36n} {vdd})
 
 Xfixture reset_source trim_source0 trim_source1 trim_source2 trim_source3 trim_source4
 + trim_source5 v1p v1n trim_fixture
@@ -62,15 +79,18 @@ Rctrl_extracted xfixture.xint1.ctrl ota1_ctrl 1
 .ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(ota1_ctrl)={0.4*vdd}
 
 * ---------------------------------------------------------------- measurement
-* Vos = delta(v1) Ci1 / (cycles Cs1), with v1 taken 15 ns before the end of
-* phase 1. A failed measure keeps its sentinel and is counted.
+* Vos = delta(v1) Ci1 / (n Cs1) over the n cycles of a segment, with v1
+* taken 15 ns before the end of phase 1. A failed measure keeps its sentinel
+* and is counted.
 .control
 save v(v1p) v(v1n)
-let period   = 312.5n
-let cycles   = 8
-let segment  = cycles*period
-let first    = 50n + 5*period + period/2 - 15n
-let stop     = first + 12*segment + 15n
+let period         = 312.5n
+let cycles         = 8
+let weight_cycles  = 4
+let segment        = cycles*period
+let weight_segment = weight_cycles*period
+let first          = 50n + 5*period + period/2 - 15n
+let stop           = first + 2*segment + 10*weight_segment + 15n
 tran 2n $&stop
 let v1diff = v(v1p) - v(v1n)
 
@@ -79,8 +99,14 @@ let failures = 0
 
 let index = 0
 while index lt 12
-  let t_start = first + index*segment
-  let t_end   = t_start + segment
+  if index lt 2
+    let length  = cycles
+    let t_start = first + index*segment
+  else
+    let length  = weight_cycles
+    let t_start = first + 2*segment + (index - 2)*weight_segment
+  end
+  let t_end = t_start + length*period
   let level_start = 1e3
   let level_end   = 1e3
   meas tran level_start find v1diff at=$&t_start > /dev/null
@@ -88,7 +114,7 @@ while index lt 12
   if (level_start gt 10) | (level_end gt 10)
     let failures = failures + 1
   end
-  let measured[index] = (level_end - level_start)*5/cycles*1000
+  let measured[index] = (level_end - level_start)*5/length*1000
   let index = index + 1
 end
 

@@ -244,7 +244,8 @@ Every bench that uses int1 simulates its extracted core, with the fingers
 of each device merged into one instance (design note 2.11). The table
 gives the CPU of each such bench at one corner on that netlist, measured
 with ``/usr/bin/time signoff sim signoff/onasigma.toml BENCH --corner X``
-on this machine on 2026-12-23, with up to five other runs sharing it.
+on this machine on 2026-12-23, with up to five other runs sharing it, and
+the trim_sweep lines on 2026-12-24 with up to seven.
 Before the merge, the extracted core cost 1.6 to 1.9 times the CPU of the
 schematic in the first-integrator benches and 4.5 s a cycle in convert_dc
 on a loaded machine, and the first clean-clone run on it stopped convert_dc
@@ -263,11 +264,21 @@ and convert_sine at their time limits after 8.4 CPU-hours.
      - 14.6
      - 62
      - 4.2
-   * - trim_sweep (Gear, design note 5.12)
+   * - trim_sweep (Sparse, 4 cycles a weight, design notes 2.6 and 5.12)
      - tt
-     - 101
-     - 456
-     - 4.5
+     - 61
+     - 212
+     - 3.5
+   * - trim_sweep (same)
+     - ss_cold
+     - 61
+     - 224
+     - 3.7
+   * - trim_sweep (same)
+     - ff_hot
+     - 61
+     - 211
+     - 3.5
    * - wake
      - ss_cold
      - 64

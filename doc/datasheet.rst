@@ -254,8 +254,10 @@ common-centroid array of 250 fF units inside a ring of dummies, the OTA1
 input pair is common-centroid between dummies, and its cascode and mirror
 pairs are matched. The trim DAC has its own rows for each side, with its
 bit lines apart from the divider, the coupling node and the summing nodes.
+The OTA1 outputs run between shield lanes, so that the common-mode feedback
+takes the same coupling from each of them (design note 5.13).
 Its DRC is clean and its LVS matches the schematic. The rest of the macro
-is not drawn yet. The core measures 563.1 um by 527.9 um (0.297 mm2).
+is not drawn yet. The core measures 563.1 um by 539.9 um (0.304 mm2).
 
 .. image:: int1_layout.png
 

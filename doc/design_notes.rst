@@ -445,6 +445,34 @@ folded cascode with simple cascodes cannot hold 60 dB at 0.445 V of swing
 a side at ff_hot; meeting the row there needs gain-boosted cascodes or a
 second stage, which changes the OTA1 topology and its layout.
 
+The output lanes of 5.13 brought the drawn core to 0.111 % at tt, 0.060 %
+at ss_cold and 0.350 % at ff_hot. The OTA1 output common mode then sat
+about 30 mV above VCMO at tt and about 85 mV above it at ff_hot, so at
+the peaks the PMOS stack had the least room at ff_hot. Attempt 7 moved the
+common mode down by widening the CMFB devices M12 and M13, in copies of
+the int1_settle run decks of 5.13 with the merged devices changed and the
+wiring kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - M12 and M13
+     - tt (%)
+     - ff_hot (%)
+   * - 7
+     - 12/1 instead of 10.5/1
+     - 0.132
+     - 0.284
+   * - 7
+     - 14/1
+     - 0.225
+     - 0.249
+
+The lower common mode helps the PMOS stack at ff_hot and starves the NMOS
+stack at tt, where the two were already balanced, so no common mode meets
+the row at both corners, and the design keeps 10.5/1.
+
 1.10 Bias start-up with its loads
 ---------------------------------
 
@@ -1111,6 +1139,42 @@ and a margin of at least 0.26 mV to its limit.
      - tt, -40 C
      - -4.081, 0.890
      - -4.067, 0.885
+
+On the extracted core, with Sparse as the solver (5.12), trim_sweep cost
+384 s to 422 s of CPU a corner. It now measures each weight over 4 cycles,
+as trim_search does, and +0 and -0 over 8, which leaves 61 cycles a corner
+and 211 s to 224 s of CPU. The table compares the bench (``signoff sim
+signoff/onasigma.toml trim_sweep --corner X``) with its 32-cycle record
+(``signoff sim studies/records.toml trim_sweep_long --corner X``, 1039 s
+to 1125 s of CPU), both on the core of 5.13. The largest step moved by at
+most 0.025 mV (ff_hot), against a tenth of its margin of 0.032 mV, the
+smallest by at most 0.017 mV and the ranges by at most 0.065 mV. With 8
+cycles for every weight the largest step at ff_hot read 0.6750 mV, 0.022 mV
+from the long record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Bench record
+     - 32 cycles
+   * - trim_step_max_mv
+     - tt, ss_cold, ff_hot
+     - 0.6645, 0.6824, 0.6781
+     - 0.6631, 0.6766, 0.6527
+   * - trim_step_min_mv
+     - tt, ss_cold, ff_hot
+     - 0.6581, 0.6484, 0.6338
+     - 0.6545, 0.6654, 0.6342
+   * - trim_pos_mv
+     - tt, ss_cold, ff_hot
+     - 20.530, 20.933, 19.964
+     - 20.505, 20.883, 19.958
+   * - trim_neg_mv
+     - tt, ss_cold, ff_hot
+     - 20.447, 20.806, 19.941
+     - 20.493, 20.845, 20.006
 
 2.7 Figures against the simulator's error
 -----------------------------------------
@@ -2402,6 +2466,140 @@ offset_trimmed. The stretch bar of 0.5 mV is missed at five points, by
 samples 1 and 5 at -40 C and 27 C and by sample 1 at 85 C. The draws
 differ from those of the schematic, because each merged device draws one
 offset (2.11). The bench took 1659 s of CPU.
+
+The stops come from the matrix solver. Six copies of the tt deck that
+stopped at 6.6 us, each with one change and KLU as before, stopped as well:
+a Newton limit of 100 iterations a timepoint (at 4.4 us), a largest step of
+0.5 ns (5.5 us), the trapezoidal rule with that Newton limit (0.37 us),
+1 Ohm instead of 1 kOhm behind the inputs (2.7 us), 1e12 Ohm from every
+node to ground (5.8 us) and an abstol of 1 pA (55 ns). Every stop fell 1 ns
+to 8 ns after an edge of the clock source, where the phase generator
+switches, and cut the step to 2.5e-21 s, about one unit in the last place
+of the time. With 1 Ohm behind the inputs the named node was still the
+fixture's input, where a Newton error of 91 uV would take 91 mA, so the
+named node is only where the collapse ends. Two more copies with Sparse in
+place of KLU completed: the trapezoidal rule read steps of 0.6579 mV to
+0.6676 mV, and second-order Gear with the gmin of 1e-11 S 0.6583 mV to
+0.6654 mV. trim_sweep now solves with Sparse, at the default integration
+and with the tolerances of 2.7. On the core with the output lanes of 5.13,
+``signoff sim signoff/onasigma.toml trim_sweep --corner X`` completed at
+every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Smallest step (mV)
+     - Largest step (mV)
+     - Range up (mV)
+     - Range down (mV)
+     - CPU (s)
+   * - tt
+     - 0.6583
+     - 0.6651
+     - 20.530
+     - 20.447
+     - 384
+   * - ss_cold
+     - 0.6475
+     - 0.6831
+     - 20.933
+     - 20.806
+     - 422
+   * - ff_hot
+     - 0.6346
+     - 0.6750
+     - 19.963
+     - 19.946
+     - 386
+
+trim_sweep then took 4 cycles for each weight (2.6). Its figures against a
+run with every tolerance tightened tenfold (``signoff sim
+studies/precision.toml trim_sweep_tight --corner X``, 490 s to 505 s of
+CPU) are given in the table. The steps moved by at most 0.0021 mV and the
+ranges by at most 0.004 mV, against tenths of margin of 0.032 mV (largest
+step at ff_hot), 0.063 mV (smallest step) and 0.49 mV (ranges).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Bench tolerances
+     - Tenfold tighter
+   * - trim_step_min_mv
+     - tt, ss_cold, ff_hot
+     - 0.6581, 0.6484, 0.6338
+     - 0.6579, 0.6464, 0.6343
+   * - trim_step_max_mv
+     - tt, ss_cold, ff_hot
+     - 0.6645, 0.6824, 0.6781
+     - 0.6643, 0.6829, 0.6761
+   * - trim_pos_mv
+     - tt, ss_cold, ff_hot
+     - 20.530, 20.933, 19.964
+     - 20.531, 20.936, 19.967
+   * - trim_neg_mv
+     - tt, ss_cold, ff_hot
+     - 20.447, 20.806, 19.941
+     - 20.447, 20.805, 19.942
+
+5.13 Output lanes beside the common-mode feedback
+-------------------------------------------------
+
+In the clean-clone run of 65b373b, wake_cm_ota1 read 21.03 mV at ff_hot
+against 20 mV. The waveforms of that run show that the mean OTA1 output
+common mode of each cycle after DVALID swung between 1.012 V and 1.045 V
+with the sign of v1: about 1.040 V in the cycles where v1 sat at
+-0.23 V, and 1.020 V where it sat at +0.23 V. The figure compares one
+cycle at DVALID with the last cycle of the run, so it was mostly that
+swing.
+
+The extracted core held 30.1 fF from V1P to CCN, the plate of the N-side
+sense capacitor that is joined to CTRL while the modulator runs, against
+0.78 fF from V1N, because V1P and CCN ran on neighbouring lanes of the
+channel under the common-mode switches. In all V1P coupled 33.4 fF onto
+CTRL and the plates joined to it, and V1N 2.1 fF, beside about 200 fF of
+sense capacitor a side. The feedback therefore held at VCMO a mean
+weighted 7 % toward V1P, which moves the output common mode by about 4 %
+of the differential output, 9 mV at v1 = 0.23 V. The outputs also lay
+beside VREFP (38.8 fF to V1P), VCMI (38.1 fF to V1N), VBN (35.0 fF to V1N)
+and the folding nodes. The lane order had a second flaw: after the nets
+that end in P, its pattern ``*`` took every other net, so the N-side nets
+were not kept apart as its comment said.
+
+Each output now runs between two VSSA shield lanes in every channel where
+it has a lane. V1P and V1N couple 1.0 fF and 1.6 fF onto CTRL and its
+plates, and at most 0.2 fF each to VREFP, VCMI and VBN. Each gains about
+250 fF to VSSA (523 fF and 509 fF against 253 fF and 291 fF). The table
+compares the clean-clone run of 65b373b with runs of ``signoff sim
+signoff/onasigma.toml BENCH --corner X`` on the redrawn core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - OTA1 common-mode error at DVALID (mV)
+     - tt, ss_cold, ff_hot
+     - 18.21, 9.07, 21.03
+     - 8.63, 3.83, 11.02
+   * - OTA2 common-mode error at DVALID (mV)
+     - tt, ss_cold, ff_hot
+     - 10.71, 9.46, 9.23
+     - 10.02, 10.01, 6.68
+   * - First-integrator settling error (%)
+     - tt, ss_cold, ff_hot
+     - 0.140, 0.064, 0.433
+     - 0.111, 0.060, 0.350
+
+At ff_hot the common mode of each cycle now follows v1 by about 2 mV
+either way, and what remains of the figure is the common mode settling by
+about 10 mV over the first ten cycles after DVALID (waveforms of the
+ff_hot run). The settling error fell with the couplings from each output
+to the other side's nodes, but it still misses its row at tt and ff_hot.
 
 6 Wake-up sequencer
 ===================

@@ -601,20 +601,29 @@ proc row_nets {row direction} {
 
 # Summing-node, top-plate and trim divider lanes come first, between two
 # VSSA shield lanes and a free lane either side (-), for the same reason as
-# in the array. The other lanes follow with the P-side nets apart from the
-# N-side ones.
+# in the array. The OTA1 outputs follow, each between two more shield lanes,
+# because OTA1's common-mode feedback takes the mean of what couples
+# from each output onto its control node: 30 fF from V1P to CCN, where they
+# ran side by side, against 2 fF from V1N, moved the output common mode by
+# 4 % of the differential output (design note 5.13). The other lanes follow,
+# the nets that end in P first and the rest in alphabetical order.
 proc lane_order {nets} {
     set sensitive {SUMP TOPP TOPN SUMN CPLP DIVP CPLN DIVN}
+    set outputs   {V1P V1N}
     set first  [lmap net $sensitive {if {$net ni $nets} continue; set net}]
+    set second [lmap net $outputs {if {$net ni $nets} continue; set net}]
     set others {}
-    foreach pattern {*P * *N} {
+    foreach pattern {*P *} {
         foreach net [lsort $nets] {
-            if {$net in $sensitive || $net in $others} continue
+            if {$net in $sensitive || $net in $outputs || $net in $others} continue
             if {[string match $pattern $net]} {lappend others $net}
         }
     }
-    if {$first eq ""} {return $others}
-    return [concat SHIELD_A - $first - SHIELD_B $others]
+    set order {}
+    if {$first ne ""} {lappend order SHIELD_A - {*}$first - SHIELD_B}
+    foreach net $second {lappend order SHIELD_$net $net}
+    if {$second ne ""} {lappend order SHIELD_END}
+    return [concat $order $others]
 }
 
 proc lane_net {key} {
