@@ -191,10 +191,8 @@ Offset rows give the worst of eight mismatch samples at -40 C, 27 C and
 
 .. include:: datasheet_results.rst
 
-In that run trim_sweep stopped at every corner with a timestep too small,
-so the trim rows read not measured. Design note 5.12 and signoff/pending give the trim figures of
-the runs that completed on the extracted core, from 0.63 mV to 0.68 mV a
-step at every corner.
+In that run trim_sweep completed at every corner, solved with Sparse
+(design note 5.12), and the trim rows are met.
 
 5.2 Drawn first integrator
 --------------------------
@@ -217,7 +215,11 @@ Liberty corners with a 5 % derate.
 =======
 
 The output spectrum of the model at -6 dBFS, with the parameters that the
-sndr bench measured at the corner named in its title, is shown below.
+sndr bench measured at the corner named in its title, is shown below. Both
+model plots come from ``make model_records`` at ff_hot on the design of
+50c4563, run on 2026-12-24: peak SNDR 76.0 dB at -18 dBFS, 69.8 dB to
+71.4 dB at -6 dBFS over tone frequencies from 1025 Hz to 4541 Hz, and a
+worst DC error of 0.094 % of full scale from -0.9 to +0.9 of full scale.
 
 .. image:: model_spectrum.png
 
@@ -229,7 +231,7 @@ below.
 The wake-up of the whole circuit on transistors at tt, with zero input and
 the extracted first integrator, is shown below, drawn by
 doc/datasheet_plots.gp from the waveforms of the wake run of the
-clean-clone ``make test`` of f8724f6. EN rises at 0.3 us and DVALID 21
+clean-clone ``make test`` of 50c4563. EN rises at 0.3 us and DVALID 21
 cycles later.
 
 .. image:: wake.png
@@ -238,8 +240,7 @@ The input-referred offset against the trim code at tt, on the
 mismatch-free circuit, is shown below. The steps from -1 to 0, from 0 to
 +1 and of each binary weight are measured, and the other codes are their
 sums. It is drawn from the trim sweep at tt of the clean-clone ``make
-test`` of b6bd51a on the extracted first integrator, the last run at tt
-that completed (design note 5.12).
+test`` of 50c4563 on the extracted first integrator.
 
 .. image:: trim.png
 

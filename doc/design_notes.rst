@@ -2573,7 +2573,9 @@ it has a lane. V1P and V1N couple 1.0 fF and 1.6 fF onto CTRL and its
 plates, and at most 0.2 fF each to VREFP, VCMI and VBN. Each gains about
 250 fF to VSSA (523 fF and 509 fF against 253 fF and 291 fF). The table
 compares the clean-clone run of 65b373b with runs of ``signoff sim
-signoff/onasigma.toml BENCH --corner X`` on the redrawn core.
+signoff/onasigma.toml BENCH --corner X`` on the redrawn core, and for the
+model rows with the clean-clone run of 50c4563, whose other figures are the
+same.
 
 .. list-table::
    :header-rows: 1
@@ -2594,12 +2596,31 @@ signoff/onasigma.toml BENCH --corner X`` on the redrawn core.
      - tt, ss_cold, ff_hot
      - 0.140, 0.064, 0.433
      - 0.111, 0.060, 0.350
+   * - SNDR at -6 dBFS, model (dB)
+     - tt, ss_cold, ff_hot
+     - 88.05, 75.57, 68.68
+     - 86.50, 76.72, 70.30
+   * - Dynamic range, model (dB)
+     - tt, ss_cold, ff_hot
+     - 88.66, 85.14, 73.84
+     - 85.20, 85.78, 73.88
+   * - Model against transistors (%)
+     - tt, ss_cold, ff_hot
+     - 0.147, 0.049, 0.147
+     - 0.147, 0.732, 0.147
 
 At ff_hot the common mode of each cycle now follows v1 by about 2 mV
 either way, and what remains of the figure is the common mode settling by
 about 10 mV over the first ten cycles after DVALID (waveforms of the
 ff_hot run). The settling error fell with the couplings from each output
 to the other side's nodes, but it still misses its row at tt and ff_hot.
+The model rows moved with the charge-error table of the new core: SNDR
+rose at ss_cold and ff_hot and fell by 1.5 dB at tt, and at ss_cold the
+model's bit mean over 256 cycles now differs from the transistors' by
+0.73 % against 1 %, where it differed by 0.05 %. The transistors' mean was
+0.4922 and the noiseless model's 0.5000, one count of 2/256 (0.78 % of full
+scale), and the means of the model's noise seeds ran from 0.4922 to 0.5000
+(command log of that run). A second count of difference would miss the row.
 
 6 Wake-up sequencer
 ===================

@@ -31,12 +31,12 @@ corner of its rows.
      - A single trim coupling capacitor steered by the sign bit carried the 45 mV between the summing nodes and VCMI to one side, so the step across zero broke the step and monotonic rows.
      - Serious
      - One divider and coupling capacitor per side, both switched onto their summing nodes every cycle. The sign bit only chooses which divider steps.
-     - trim_sweep prints the steps from -1 to 0 and from 0 to +1: 0.718 mV and 0.722 mV at tt, 0.723 mV and 0.730 mV at ss_cold, 0.714 mV and 0.712 mV at ff_hot.
+     - trim_sweep prints the steps from -1 to 0 and from 0 to +1: on the schematic 0.718 mV and 0.722 mV at tt, 0.723 mV and 0.730 mV at ss_cold, 0.714 mV and 0.712 mV at ff_hot; on the extracted core in the clean-clone ``make test`` of 50c4563, 0.661 mV and 0.661 mV at tt, 0.664 mV and 0.682 mV at ss_cold, 0.657 mV and 0.634 mV at ff_hot.
    * - R3
      - OTA1 at 60 uA could not slew the worst step (bit against 0.9 of full scale) and settle to 0.1 % within phase 2 at ss_cold.
      - Serious
      - OTA1 at 180 uA with a 90 uA tail, 45 uA of slew current a side (design note 1.9, attempt 6), and a 0.75 pF fixed load across its outputs (see R5).
-     - int1_settle prints the slewing time of the worst step: 49.3 ns at ss_cold on the schematic (``signoff sim signoff/onasigma.toml int1_settle --corner ss_cold`` on the sizes of attempt 6). Its error against the ideal charge, 0.089 % there, meets the row on the schematic, and the extracted core with the redrawn trim DAC reads 0.064 % in the clean-clone ``make test`` (C3).
+     - int1_settle prints the slewing time of the worst step: 49.3 ns at ss_cold on the schematic (``signoff sim signoff/onasigma.toml int1_settle --corner ss_cold`` on the sizes of attempt 6). Its error against the ideal charge, 0.089 % there, meets the row on the schematic, and the extracted core reads 0.060 % in the clean-clone ``make test`` of 50c4563 (C3).
    * - R4
      - A long pfet_01v8 pair has a threshold near 1.17 V at ss_cold, which left the OTA1 tail with no headroom at VCMI = 0.4 V.
      - Serious
@@ -87,7 +87,7 @@ and a clean-clone run of CI. The table gives each finding in the same form.
      - The first-integrator benches read figures below the simulator's own error. At the default reltol the trim steps scattered from 0.48 mV to 0.98 mV at ff_hot, where every step carries the same charge.
      - Serious
      - Each bench whose figure is a small difference of node voltages states its tolerances, and ``make precision`` runs it with all of them tightened tenfold. trim_sweep measures +0, -0 and each binary weight of either sign and builds the other codes by superposition.
-     - Design note 2.7: tenfold tighter tolerances moved the largest trim step by 0.014 mV at most (tenth of margin 0.026 mV), the trimmed offset by 0.030 mV at most (0.104 mV) and the settling error by 0.0014 % at most. ``make records`` with 32 cycles a segment moved every trim figure by less than 0.06 mV (design note 2.6).
+     - Design note 2.7: tenfold tighter tolerances moved the largest trim step by 0.014 mV at most (tenth of margin 0.026 mV), the trimmed offset by 0.030 mV at most (0.104 mV) and the settling error by 0.0014 % at most. ``make records`` with 32 cycles a segment moved every trim figure by less than 0.06 mV (design note 2.6). On the extracted core, where trim_sweep solves with Sparse and measures each weight over 4 cycles, tenfold tighter tolerances moved its steps by 0.0021 mV at most (design note 5.12), and its 32-cycle record differs from it by 0.025 mV at most in a step (design note 2.6).
    * - C2
      - Nothing set the OTA2 input common mode after reset, and at ff_hot the OTA2 summing nodes drifted from 0.62 V to -0.04 V, which also missed the wake_bias row.
      - Serious
@@ -97,12 +97,12 @@ and a clean-clone run of CI. The table gives each finding in the same form.
      - int1_settle never reached the loop's v1 peaks, and it read its final value after Cs1 had left the summing node, which shows only about 0.84 of an unsettled step's error.
      - Moderate
      - Steps that end at +0.47 and -0.47 of full scale before the worst steps, and each step judged against the ideal charge (design note 2.5).
-     - On the schematic with the OTA1 of attempt 6 (design note 1.9), int1_settle read 0.128 %, 0.089 % and 0.238 % at tt, ss_cold and ff_hot, and on the extracted core with the redrawn trim DAC in ``signoff run signoff/int1.toml`` (clean-clone ``make test``) 0.140 %, 0.064 % and 0.433 %, against 0.1 %. The rows stand in signoff/pending: at ff_hot OTA1's simple cascodes lose gain at the loop's peaks. The int1_settle steps also trace OTA1's static error against v1, which the model takes as its own term (design note 7.3).
+     - On the schematic with the OTA1 of attempt 6 (design note 1.9), int1_settle read 0.128 %, 0.089 % and 0.238 % at tt, ss_cold and ff_hot, and on the extracted core with the OTA1 output lanes shielded in ``signoff run signoff/int1.toml`` (clean-clone ``make test`` of 50c4563) 0.111 %, 0.060 % and 0.364 %, against 0.1 % (design note 5.13). The rows stand in signoff/pending: at ff_hot OTA1's simple cascodes lose gain at the loop's peaks. The int1_settle steps also trace OTA1's static error against v1, which the model takes as its own term (design note 7.3).
    * - C4
      - The trim search counted in steps of 1/N of full scale, twice as finely as a bitstream of N bits can.
      - Moderate
      - The production search runs on the loop model, given the offset and weights measured on transistors at 27 C, and counts the ones of 32768 bits at each code. A count is 2/32768 of full scale, 0.110 mV at 1.8 V, or 1/6.5 of the 0.72 mV trim step (design note 7.8).
-     - trim_search at tt on the extracted core with the redrawn trim DAC (clean-clone ``make test``): trimmed offset at most 0.666 mV over the 24 points (limit 1.5 mV), the 0.5 mV stretch row missed at nine points. The trim procedure's tests check the count scale on bit files of known mean (three ones over half of 32768 bits read 0.32959 mV at 1800 mV full scale) and the search against a synthetic counter.
+     - trim_search at tt on the extracted core (clean-clone ``make test`` of 50c4563): trimmed offset at most 0.664 mV over the 24 points (limit 1.5 mV), the 0.5 mV stretch row missed at two points. The trim procedure's tests check the count scale on bit files of known mean (three ones over half of 32768 bits read 0.32959 mV at 1800 mV full scale) and the search against a synthetic counter.
    * - C5
      - CI cost about 7 CPU-hours, and trim_sweep at ss_cold ran past its 60-minute limit.
      - Serious

@@ -34,7 +34,7 @@ INN --1k--+         |  +------------+ v1 |       |  |   +------------+ v2
 
 The datasheet, doc/datasheet.rst, gives every figure of the present design
 in its section 5, with the run that made it. The table below gives the
-main rows from the clean-clone `make test` of f8724f6 on 2026-12-23. Every
+main rows from the clean-clone `make test` of 50c4563 on 2026-12-24. Every
 bench that holds the first integrator simulates its extracted layout with
 merged fingers (design note 2.11), and SNDR and dynamic range come from
 the real-number loop model on the parameters that the sndr bench measured
@@ -42,28 +42,31 @@ at each corner. Missed rows stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| SNDR at -6 dBFS, 3076 Hz (model) | at least 80 dB | 87.5 dB | 75.9 dB (missed) | 68.6 dB (missed) |
-| Dynamic range (model, stretch) | at least 90 dB | 88.3 dB | 84.7 dB | 74.3 dB |
-| Converting DC, worst error | at most 1 % | 0.134 % | 0.092 % | 0.073 % |
-| Converting a sine, rms error | at most 1 % | 0.051 % | | |
-| Model against transistors, bit mean at half scale | at most 1 % | 0.147 % | 0.049 % | 0.147 % |
-| First-integrator error against the ideal charge | at most 0.1 % | 0.140 % (missed) | 0.054 % | 0.433 % (missed) |
+| SNDR at -6 dBFS, 3076 Hz (model) | at least 80 dB | 86.5 dB | 76.7 dB (missed) | 70.3 dB (missed) |
+| Dynamic range (model, stretch) | at least 90 dB | 85.2 dB | 85.8 dB | 73.9 dB |
+| Converting DC, worst error | at most 1 % | 0.110 % | 0.043 % | 0.159 % |
+| Converting a sine, rms error | at most 1 % | 0.028 % | | |
+| Model against transistors, bit mean at half scale | at most 1 % | 0.147 % | 0.732 % | 0.147 % |
+| First-integrator error against the ideal charge | at most 0.1 % | 0.111 % (missed) | 0.060 % | 0.350 % (missed) |
 | Enable to data-valid | at most 10 us | 6.60 us | 6.60 us | 6.60 us |
-| OTA1 common mode at data-valid | at most 20 mV | 18.2 mV | 9.1 mV | 21.0 mV (missed) |
-| OTA2 common mode at data-valid | at most 20 mV | 10.7 mV | 9.4 mV | 9.2 mV |
-| Bias currents at data-valid | at most 2 % | 0.37 % | 0.50 % | 0.22 % |
-| Bias start-up from EN (project row) | at most 6.25 us | 4.58 us | 4.88 us | 3.41 us |
+| OTA1 common mode at data-valid | at most 20 mV | 8.6 mV | 3.8 mV | 11.0 mV |
+| OTA2 common mode at data-valid | at most 20 mV | 10.0 mV | 10.0 mV | 6.7 mV |
+| Bias currents at data-valid | at most 2 % | 0.17 % | 0.27 % | 0.24 % |
+| Bias start-up from EN (project row) | at most 6.25 us | 4.65 us | 4.83 us | 3.46 us |
 | OTA1 phase margin, CMFB phase margin | at least 60 deg, 45 deg | 89.5, 87.2 deg | 91.5, 85.2 deg | 88.6, 87.0 deg |
 | OTA2 phase margin, CMFB phase margin | at least 60 deg, 45 deg | 90.2, 87.5 deg | 95.9, 88.8 deg | 88.9, 87.1 deg |
-| Trimmed offset, 8 samples at -40, 27 and 85 C | at most 1.5 mV | 0.666 mV | | |
+| Largest trim step | at most 1 mV | 0.665 mV | 0.682 mV | 0.678 mV |
+| Smallest trim step (monotonic) | at least 0 mV | 0.658 mV | 0.648 mV | 0.634 mV |
+| Trim range, up and down | at least 15 mV | 20.5, 20.4 mV | 20.9, 20.8 mV | 20.0, 19.9 mV |
+| Trimmed offset, 8 samples at -40, 27 and 85 C | at most 1.5 mV | 0.664 mV | | |
 | Active power | at most 0.5 mW | 0.462 mW | | |
-| Power-down current | at most 0.2 uA | 0.056 uA | | 3.14 uA (printed only) |
+| Power-down current | at most 0.2 uA | 0.052 uA | | 3.14 uA (printed only) |
 
-The trim DAC's steps come from trim_sweep. In that run it stopped at tt
-with a timestep too small, and signoff/pending lists the trim rows with
-the figures of the runs that completed (design note 5.12). The first
-integrator alone is judged by signoff/int1.toml: DRC clean, LVS matched
-(286 devices, 39 ports), and its settling row as above.
+The trim rows come from trim_sweep, which solves with Sparse and builds
+every code from its measured weights (design notes 2.6 and 5.12). The
+first integrator alone is judged by signoff/int1.toml: DRC clean, LVS
+matched (286 devices, 39 ports), and its settling row, 0.111 %, 0.060 %
+and 0.364 % at tt, ss_cold and ff_hot in its own bench.
 
 The wake-up sequencer is judged by two command benches with no corner of
 their own, each run once with `signoff sim signoff/onasigma.toml BENCH
