@@ -308,30 +308,42 @@ and convert_sine at their time limits after 8.4 CPU-hours.
 7 Clean-clone run of the present design
 =======================================
 
-A clean clone of 65b373b (``git clone``, then ``HOME=$(mktemp -d)
-.ci/run``) ran on 2026-12-23 on this machine with 8 cores in 1704 s of
-wall time, 28.4 minutes, and ended with exit status 0, both
-configurations in SIGNOFF OPEN. Its children used 8345 s of user and 69 s
-of system time, 2.34 CPU-hours, against the budget of 2.5, but its
-trim_sweep runs stopped at every corner with a timestep too small (design
-note 5.12), and complete runs would add about 1200 s, which takes the
-whole run to about 2.7 CPU-hours. The budget therefore stays in
-signoff/pending.
+A clean clone of 50c4563 (``git clone``, then ``HOME=$(mktemp -d)
+.ci/run``) ran on 2026-12-24 on this machine twice and ended both times
+with exit status 0, both configurations in SIGNOFF OPEN. The CPU figures
+are the run's own count, which ``.ci/run`` prints with the shell's
+``times`` on exit, for all its children, so they also hold the tests, the
+netlisting, the layout and the sequencer flow.
 
-The clean clone of f8724f6 before it ran on 2026-12-23 on this machine with 8 cores in 1907 s of
-wall time, 31.8 minutes. The run's own CPU count, which ``.ci/run`` prints
-with the shell's ``times`` on exit, was 9787 s of user and 71 s of system
-time for all its children, 2.74 CPU-hours, against the budget of 2.5. Its
-trim_sweep run at tt stopped at 1.8 us with a timestep too small, so a
-whole run costs about 400 s more. The clean clone of b6bd51a before it,
-whose trim_sweep runs stopped at ss_cold and ff_hot, took 36.2 minutes and
-2.88 CPU-hours.
+.. list-table::
+   :header-rows: 1
 
-Every conversion session ended within the 15-minute limit: the sessions
-of convert_dc, convert_sine and agreement took 580 s to 740 s from deck to
-log, and each convert_dc bench took its high-input run from agreement's
-(shared_runs = 1 at every corner). The whole-circuit runs cost 1.69 s to
-1.92 s of CPU a cycle in agreement and 1.80 s in convert_sine, against
-about 1.5 s on the schematic in section 2, because the extracted wiring
-holds about 1600 capacitors. The budget and the per-cycle targets stand in
-signoff/pending as the project's own rows.
+   * - Cores
+     - Wall time
+     - User and system CPU (s)
+     - CPU-hours
+   * - 8 (all of the machine)
+     - 31.7 minutes
+     - 9871 and 76
+     - 2.76
+   * - 2 (``taskset -c 0,1``, so nproc and signoff saw 2 cores)
+     - 84.1 minutes
+     - 9224 and 68
+     - 2.58
+
+With eight runs at once each ngspice session costs more CPU than alone:
+wake at tt took 199 s alone beside one other run, against 381 s in the
+8-core run. The 2-core run is the machine that the 120-minute limit is
+set for, and it ended 36 minutes inside it, but its CPU stays about 3 %
+over the budget of 2.5 CPU-hours, so the budget stands in signoff/pending.
+Every trim_sweep run completed in both (design note 5.12), where the
+run of 65b373b before, at 2.34 CPU-hours on 8 cores, had every trim_sweep
+run stop early. Each whole-circuit session ended within the 15-minute
+limit.
+
+The run of 50c4563 on 8 cores gave these wall times from the first to the
+last file of each run folder, in seconds, summed over the corners:
+trim_search 2840 (24 points), convert_dc 2140 (each waits for the
+high-input run that agreement shares), agreement 1664, convert_sine 1140,
+wake 1139, trim_sweep 659, sndr 447, power 380, int1_settle 229,
+bit_timing 169 and seq_flow 66.

@@ -473,6 +473,11 @@ The lower common mode helps the PMOS stack at ff_hot and starves the NMOS
 stack at tt, where the two were already balanced, so no common mode meets
 the row at both corners, and the design keeps 10.5/1.
 
+Copies of the same tt deck with the capacitance from each output to VSSA
+set to 0.25 pF, 0.8 pF and 1.2 pF, against about 0.52 pF as drawn, read
+0.127 %, 0.137 % and 0.153 %, so neither less nor more load on the outputs
+brings tt under the row.
+
 1.10 Bias start-up with its loads
 ---------------------------------
 

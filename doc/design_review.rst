@@ -107,7 +107,7 @@ and a clean-clone run of CI. The table gives each finding in the same form.
      - CI cost about 7 CPU-hours, and trim_sweep at ss_cold ran past its 60-minute limit.
      - Serious
      - Records sized to their figures (trim_sweep by superposition, 8-cycle trim records, each conversion in two runs of 344 cycles), and the sequencer of the conversion benches run event-driven.
-     - The CI time table gives 2.16 CPU-hours for the schematic. The extracted core is simulated with the fingers of each device merged (design note 2.11), every conversion session now ends within 15 minutes, and convert_dc waits for the high-input run that agreement has started, but the clean-clone ``make test`` on the extracted core still costs more than the 2.5 CPU-hours (CI time table, section 7), and the budget stands in signoff/pending (ci rows). The trim search shares each sample's 27 C measurement (design note 2.10).
+     - The CI time table gives 2.16 CPU-hours for the schematic. The extracted core is simulated with the fingers of each device merged (design note 2.11), every conversion session ends within 15 minutes, convert_dc waits for the high-input run that agreement has started, and the trim search shares each sample's 27 C measurement (design note 2.10). The clean-clone ``make test`` of 50c4563 ran in 84.1 minutes on 2 cores at 2.58 CPU-hours, and in 31.7 minutes on 8 cores at 2.76 CPU-hours, against the 2.5 of the budget, which stands in signoff/pending (ci rows, CI time table, section 7).
    * - C6
      - The plan said the trim dividers reset to VCMI, where the circuit resets them to VSSA.
      - Moderate

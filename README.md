@@ -95,7 +95,7 @@ and then runs.
 | Command | What it does |
 |---|---|
 | `make demo` | the main job, about 4 minutes: the block benches of the sndr bench at the typical corner on transistors (OTA loops, first-integrator steps, comparator), then the loop model on their parameters, printing SNDR at -6 dBFS and drawing its spectrum into build/demo/model_spectrum.png. The whole-circuit transistor runs are in `make test`, or one at a time as `signoff sim signoff/onasigma.toml convert_sine --corner tt` (about 20 minutes) |
-| `make test` | the tests: the measurement-script cases (`tclsh tests/run.tcl`), then `signoff run` on every configuration in signoff/, then the list of open items |
+| `make test` | the tests: the measurement-script cases (`tclsh tests/run.tcl`), then `signoff run` on every configuration in signoff/, then the list of open items; about 32 minutes on 8 cores and 84 minutes on 2 (CI time table, section 7) |
 
 CI runs `.ci/run`, which calls `make test`.
 
