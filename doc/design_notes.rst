@@ -2627,6 +2627,12 @@ model's bit mean over 256 cycles now differs from the transistors' by
 scale), and the means of the model's noise seeds ran from 0.4922 to 0.5000
 (command log of that run). A second count of difference would miss the row.
 
+At the crossings of 3.1, ``signoff sim studies/crossings.toml int1_settle
+--corner ss_cold_low_rc,ff_hot_high_rc,ff_low_hot,ss_low_hot`` on the
+redrawn core read 0.026 %, 0.416 %, 0.648 % and 0.411 %, against 0.087 %,
+0.480 %, 0.475 % and 0.475 % before. The fast process at 1.71 V and 85 C
+got worse, and the row still misses at the three hot crossings.
+
 6 Wake-up sequencer
 ===================
 
