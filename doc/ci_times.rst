@@ -331,6 +331,14 @@ netlisting, the layout and the sequencer flow.
      - 9224 and 68
      - 2.58
 
+A clean clone of 2300899, whose changes after 50c4563 are only documents,
+ran the same way on 8 cores in 34.3 minutes with 10731 s of user and 84 s
+of system time, 3.00 CPU-hours, and exit status 0. Its figures were equal
+to those of 50c4563 in every row. For its first minutes a run of
+int1_settle at four corners, two at a time, shared the machine with it.
+The CPU count on 8 cores therefore moves by about 10 % from run to run
+with the load.
+
 With eight runs at once each ngspice session costs more CPU than alone:
 wake at tt took 199 s alone beside one other run, against 381 s in the
 8-core run. The 2-core run is the machine that the 120-minute limit is
