@@ -118,7 +118,11 @@ The macro's pins are given in the following table.
      - 3.2 MHz clock
    * - EN
      - input
-     - high to convert, low for power-down
+     - high to convert, low for power-down. EN must be held low until
+       VDDA and VDDD are within their operating range, because only EN
+       low clears the sequencer. A power-up with EN already high fails:
+       DVALID can rise with the clock stopped, and it stays high until
+       EN falls.
    * - TRIM5 to TRIM0
      - input
      - trim code, TRIM5 the sign (high moves the offset negative), TRIM4
@@ -148,6 +152,15 @@ about 19 uA only in that time. The bias reaches its final current
 about 5 us after EN, and both OTA output common modes are within 20 mV of
 their final values when DVALID rises. A drop of EN at any time returns the
 macro to power-down, and the next rise of EN starts the count again.
+
+EN must be held low until VDDA and VDDD are within their operating range,
+because only EN low clears the sequencer. A power-up with EN already high
+fails: DVALID can rise with the clock stopped, and it stays high until EN
+falls.
+
+The common-mode figures at data-valid in section 5.1 are measured with
+zero input, each averaged over the clock cycle from DVALID and compared
+with the last cycle of the 20 us wake-up run.
 
 4.2 Offset trim
 ---------------

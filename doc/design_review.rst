@@ -118,6 +118,11 @@ and a clean-clone run of CI. The table gives each finding in the same form.
      - Moderate
      - Each summing node of int1 and int2 has an nfet to VSSA, and the summing-node reset switches have their own control. After its synchroniser the sequencer holds the phase clock for four cycles with the nodes clamped, runs it for two to bring the OTA outputs to VCMO, holds it for six while VCMI charges Ci, and then runs the usual reset for eight, so DVALID still rises 21 cycles after EN (design note 1.11).
      - wake prints the lowest summing node of each integrator from EN to DVALID and after DVALID as project rows: int1 -0.051 V, -0.056 V and -0.047 V, int2 -0.014 V, -0.010 V and -0.025 V before DVALID at tt, ss_cold and ff_hot (limit -0.1 V).
+   * - C8
+     - A power-up with EN high leaves the sequencer's flops arbitrary, and DVALID can rise with the clock stopped.
+     - Moderate
+     - The datasheet and README require EN low until the supplies are in range.
+     - None: every bench starts with EN low.
 
 3 Status
 ========

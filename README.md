@@ -30,6 +30,11 @@ INN --1k--+         |  +------------+ v1 |       |  |   +------------+ v2
  IBIAS -> bias -> ota1, ota2, VCMI, VCMO
 ```
 
+EN must be held low until VDDA and VDDD are within their operating range,
+because only EN low clears the sequencer. A power-up with EN already high
+fails: DVALID can rise with the clock stopped, and it stays high until EN
+falls.
+
 ## 2 Results
 
 The datasheet, doc/datasheet.rst, gives every figure of the present design
@@ -49,8 +54,8 @@ at each corner. Missed rows stand in signoff/pending with their reasons.
 | Model against transistors, bit mean at half scale | at most 1 % | 0.147 % | 0.732 % | 0.147 % |
 | First-integrator error against the ideal charge | at most 0.1 % | 0.111 % (missed) | 0.060 % | 0.350 % (missed) |
 | Enable to data-valid | at most 10 us | 6.60 us | 6.60 us | 6.60 us |
-| OTA1 common mode at data-valid | at most 20 mV | 8.6 mV | 3.8 mV | 11.0 mV |
-| OTA2 common mode at data-valid | at most 20 mV | 10.0 mV | 10.0 mV | 6.7 mV |
+| OTA1 common mode at data-valid (measured with zero input, each averaged over the clock cycle from DVALID and compared with the last cycle of the 20 us wake-up run) | at most 20 mV | 8.6 mV | 3.8 mV | 11.0 mV |
+| OTA2 common mode at data-valid (measured with zero input, each averaged over the clock cycle from DVALID and compared with the last cycle of the 20 us wake-up run) | at most 20 mV | 10.0 mV | 10.0 mV | 6.7 mV |
 | Bias currents at data-valid | at most 2 % | 0.17 % | 0.27 % | 0.24 % |
 | Bias start-up from EN (project row) | at most 6.25 us | 4.65 us | 4.83 us | 3.46 us |
 | OTA1 phase margin, CMFB phase margin | at least 60 deg, 45 deg | 89.5, 87.2 deg | 91.5, 85.2 deg | 88.6, 87.0 deg |
