@@ -69,7 +69,7 @@ at each corner. Missed rows stand in signoff/pending with their reasons.
 
 The trim rows come from trim_sweep, which solves with Sparse and builds
 every code from its measured weights (design notes 2.6 and 5.12). The
-first integrator alone is judged by signoff/int1.toml: DRC clean, LVS
+first integrator alone is judged by signoff/int1.toml in the same run: DRC clean, LVS
 matched (286 devices, 39 ports), and its settling row, 0.111 %, 0.060 %
 and 0.364 % at tt, ss_cold and ff_hot in its own bench.
 
@@ -79,7 +79,8 @@ their own, each run once with `signoff sim signoff/onasigma.toml BENCH
 the RTL and on the synthesised netlist, and seq_flow takes the sequencer
 through the stock OpenROAD flow and times the routed block at the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 %
-derate. Their figures are given in the following table.
+derate. Their figures in the same clean-clone `make test` of 50c4563 are
+given in the following table.
 
 | Row | Limit | Figure |
 |---|---|---|
