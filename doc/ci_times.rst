@@ -339,6 +339,14 @@ int1_settle at four corners, two at a time, shared the machine with it.
 The CPU count on 8 cores therefore moves by about 10 % from run to run
 with the load.
 
+A clean clone of 81efbca, whose changes after 50c4563 are also only
+documents, ran the same way on 8 cores on 2026-12-24 with nothing else on
+the machine: 37.0 minutes, 11145 s of user and 85 s of system time, 3.12
+CPU-hours, exit status 0, both configurations in SIGNOFF OPEN. Its datasheet
+tables, written from its values, are equal to those of 50c4563. Its longest
+ngspice session, from the deck's file to the last write of its log, was
+convert_low of convert_dc at ss_cold, 749 s.
+
 With eight runs at once each ngspice session costs more CPU than alone:
 wake at tt took 199 s alone beside one other run, against 381 s in the
 8-core run. The 2-core run is the machine that the 120-minute limit is
